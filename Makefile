@@ -1,0 +1,36 @@
+# Quadrature LO macro
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all main test unit signoff pending sim clean
+
+all: main
+
+# Whole chain at typical, printing its figures
+main:
+	signoff sim signoff/ringlo.toml chain --corner tt
+
+# Unit tests, then sign-off of every configuration
+test: unit pending signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  /usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# One bench at one corner: make sim BENCH=band CORNER=ss_cold
+sim:
+	signoff sim signoff/ringlo.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,46 @@
+* Ring to CMOS clock buffer
+.subckt lo_buffer P N CK CKB VDD VSS
+
+* AC coupling from the ring
+xcoup_p P gate_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 4x the inverter gate so the gate sees most of VR
+xcoup_n N gate_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 4x the inverter gate so the gate sees most of VR
+
+* Self-biased input inverters
+xn1_p first_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
+xp1_p first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
+xn1_n first_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
+xp1_n first_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
+
+* Feedback resistors
+* The gate settles with about 31 kOhm times 25 fF. A larger value loads P and N less but slows start-up.
+xfb_p first_p gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kOhm, settles within 2 ns
+xfb_n first_n gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ about 31 kOhm, settles within 2 ns
+
+* Second inverters
+xn2_p second_p first_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ fanout about 3 from the input inverter
+xp2_p second_p first_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ fanout about 3 from the input inverter
+xn2_n second_n first_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ fanout about 3 from the input inverter
+xp2_n second_n first_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ fanout about 3 from the input inverter
+
+* Cross-coupled latch
+* The latch ties the two halves together, so the crossing follows P minus N and not the edge shape of either input.
+xn4_p second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak enough for the input to flip at VR 1.1 V
+xp4_p second_p second_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak enough for the input to flip at VR 1.1 V
+xn4_n second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak enough for the input to flip at VR 1.1 V
+xp4_n second_n second_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak enough for the input to flip at VR 1.1 V
+
+* Output drivers
+xn3_p CKB second_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives about 25 fF of divider clock load
+xp3_p CKB second_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ ratio trimmed for 50% duty at tt
+xn3_n CK second_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives about 25 fF of divider clock load
+xp3_n CK second_n VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ ratio trimmed for 50% duty at tt
+
+* Wire estimates
+cwire_gate_p gate_p VSS 1f
+cwire_gate_n gate_n VSS 1f
+cwire_first_p first_p VSS 1f
+cwire_first_n first_n VSS 1f
+cwire_second_p second_p VSS 2f
+cwire_second_n second_n VSS 2f
+
+.ends

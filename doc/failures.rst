@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix. Figures come from
+scratch runs of the schematic at the corner named.
+
+Capacitor unit plate shorted to its own switch gate
+---------------------------------------------------
+
+The first bank unit named its plate nodes ``a`` and ``b`` beside the port ``B``. SPICE names are
+not case sensitive, so one plate was the switch gate, every BAND source drew 70 uA and the rail
+never rose. The plates are now ``PA`` and ``PB``.
+
+Ring current source too narrow for the supply
+---------------------------------------------
+
+With a 96 um, 0.5 um pfet the ring needed VBP near 0.3 V at tt and 0 V at ss_cold, because
+pfet_01v8 at L = 0.5 um has a threshold near 1 V and passes only about 12 uA/um at 1.4 V of
+gate drive. The V2I follower then ran out of current and node X fell to 0.83 V at ss_cold.
+The source is now 192 um wide (gate load near 0.9 pF) and the V2I mirror input 32 um, which
+keeps the ratio of six.
+
+P and N lines oscillating apart
+-------------------------------
+
+With latches at a sixteenth of the inverter drive, code 0 at ss_cold ran at 0.6 GHz, below
+code 15. P swung fully while N swung only between 0.44 and 0.88 V at another rate: the two
+lines ran as separate rings. The latches are now a quarter of the drive (nfet 2 um, pfet 4 um),
+and code 0 at ss_cold runs at 1.66 to 1.77 GHz. The weak latch had been tried after a run at
+low ring current seemed to stall. That run was only slow: its frequency window held fewer
+periods than the measure asked for.
+
+Divider held with I equal to IB
+-------------------------------
+
+With a symmetric keeper, the divider at ss_hot stayed with I = IB = 0 and Q = QB high after a
+supply ramp from every node at 0. A weak cross-coupled pair cannot resolve equal inputs within
+half a clock period. Each keeper now has one pull-down and one pull-up of twice the width,
+skewed the same way in master and slave. The divider then started correctly from every state
+tried, at every corner.
+
+Buffer duty cycle following the input edge shape
+------------------------------------------------
+
+Without a link between its two halves, the buffer's CK duty cycle moved by about 11 ps as the
+ring's edges changed shape, because each half switched on its own input alone. A weak
+cross-coupled inverter pair between the second stages makes the crossings follow P minus N.

@@ -1,0 +1,121 @@
+"""Band-plan figures from the band bench's point lines."""
+
+import re
+import sys
+
+import numpy as np
+
+from . import MeasureError
+
+TUNE_POINTS = (0.5, 0.9, 1.3)
+CODES = 16
+PERIODS = 3
+CENTRE_GHZ = 1.80
+
+_POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def read_points(text):
+    """Frequency in GHz for each (code, tune) from 'point code vt t_first t_last t_window_end' lines."""
+    table = {}
+    for line in text.splitlines():
+        if not line.startswith("point"):
+            continue
+        match = _POINT.match(line.strip())
+        if not match:
+            raise MeasureError(f"garbled point line: {line.strip()!r}")
+        try:
+            code, tune = int(match[1]), float(match[2])
+            first, last, end = (float(value) for value in match.group(3, 4, 5))
+        except ValueError as error:
+            raise MeasureError(f"garbled point line: {line.strip()!r}") from error
+        if first <= 0 or last <= first or last > end:
+            raise MeasureError(f"code {code} at {tune} V: the ring gave no {PERIODS} full periods in its window")
+        table[(code, tune)] = PERIODS / (last - first) / 1e9
+    missing = [(code, tune) for code in range(CODES) for tune in TUNE_POINTS if (code, tune) not in table]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {CODES * len(TUNE_POINTS)} band points missing, first {missing[0]}")
+    return np.array([[table[(code, tune)] for tune in TUNE_POINTS] for code in range(CODES)])
+
+
+def coverage(freq, centre=CENTRE_GHZ):
+    """Lower and upper end of the continuous range, in the union of bands, that holds centre."""
+    bands = sorted((row.min(), row.max()) for row in freq)
+    merged = []
+    for low, high in bands:
+        if merged and low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= centre <= high:
+            return low, high
+    raise MeasureError(f"no band holds {centre} GHz")
+
+
+def steps_mhz(freq):
+    """Frequency fall from each code to the next, at each tune point."""
+    return (freq[:-1] - freq[1:]) * 1e3
+
+
+def overlaps_pct(freq):
+    """Overlap of each adjacent pair of bands, as a share of the smaller band's fine span."""
+    result = []
+    for upper, lower in zip(freq[:-1], freq[1:]):
+        span = min(upper.max() - upper.min(), lower.max() - lower.min())
+        if span <= 0:
+            raise MeasureError("a band has no fine-tune span")
+        shared = min(upper.max(), lower.max()) - max(upper.min(), lower.min())
+        result.append(100 * shared / span)
+    return np.array(result)
+
+
+def kvco_mhz_v(freq):
+    """Fine-tune gain of each band, as the slope from the first to the last tune point."""
+    return (freq[:, -1] - freq[:, 0]) * 1e3 / (TUNE_POINTS[-1] - TUNE_POINTS[0])
+
+
+def figures(freq):
+    """Every figure that the band bench reports."""
+    low, high = coverage(freq)
+    kvco = kvco_mhz_v(freq)
+    return {
+        "cover_lo_ghz": low,
+        "cover_hi_ghz": high,
+        "step_min_mhz": steps_mhz(freq).min(),
+        "overlap_min_pct": overlaps_pct(freq).min(),
+        "kvco_min_mhz_v": kvco.min(),
+        "kvco_max_mhz_v": kvco.max(),
+        "f0_hi_ghz": freq[0, -1],
+        "f15_lo_ghz": freq[-1, 0],
+        "f0_mid_ghz": freq[0, 1],
+        "f7_mid_ghz": freq[7, 1],
+        "f15_mid_ghz": freq[-1, 1],
+        "span0_pct": 100 * (freq[0, -1] / freq[0, 0] - 1),
+        "span15_pct": 100 * (freq[-1, -1] / freq[-1, 0] - 1),
+        "r0": freq[0, 1] / freq[1, 1],
+    }
+
+
+def main(argv=None):
+    """Print the band figures from a run log, as name = value lines."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m lomeas.band RUN_LOG", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[0], encoding="utf-8", errors="replace") as handle:
+            freq = read_points(handle.read())
+        values = figures(freq)
+    except (OSError, MeasureError) as error:
+        print(f"error: band: {error}", file=sys.stderr)
+        return 1
+    for code, row in enumerate(freq):
+        print(f"code {code:2d}: " + "  ".join(f"{f:.4f}" for f in row) + " GHz")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,44 @@
+"""Quadrature cycle count of the whole chain in both modes."""
+
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .quad import OUTPUTS, edges_in, ordered_cycles
+from .waves import crossings, read_wrdata
+
+
+def mode_cycles(time, waves, clock, start, stop, ratio, vdd):
+    """Ordered I/Q cycles at the VCO rate divided by ratio, inside one window."""
+    window = (time >= start) & (time <= stop)
+    clock_edges = crossings(time[window], clock[window], vdd / 2, 1)
+    if len(clock_edges) < 3:
+        raise MeasureError(f"the VCO clock has {len(clock_edges)} edges between {start:.3g} and {stop:.3g} s")
+    period = ratio * float(np.median(np.diff(clock_edges)))
+    i_edges, q_edges = edges_in(time, waves, start, stop)
+    return ordered_cycles(i_edges, q_edges, period)
+
+
+def main(argv=None):
+    """Print iq_cycles, the fewer of the divide-by-2 and divide-by-4 windows."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 6:
+        print("usage: python3 -m lomeas.chain WAVES VDD START2 STOP2 START4 STOP4", file=sys.stderr)
+        return 2
+    try:
+        vdd, start2, stop2, start4, stop4 = (float(value) for value in argv[1:])
+        time, waves = read_wrdata(argv[0], (*OUTPUTS, "ck"))
+        by2 = mode_cycles(time, waves, waves["ck"], start2, stop2, 2, vdd)
+        by4 = mode_cycles(time, waves, waves["ck"], start4, stop4, 4, vdd)
+    except (ValueError, MeasureError) as problem:
+        print(f"error: chain: {problem}", file=sys.stderr)
+        return 1
+    print(f"cycles_div2 = {by2}")
+    print(f"cycles_div4 = {by4}")
+    print(f"iq_cycles = {min(by2, by4)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
