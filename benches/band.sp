@@ -43,7 +43,7 @@ vb14 bin14 0 {code > 14 ? vdd : 0}
 xbb14 bin14 0 0 vdd vdd band14 sky130_fd_sc_hd__buf_2
 
 * Fine tune through 10 kOhm of poly, stepped 0.5, 0.9, 1.3 V
-vtune vts 0 pwl(0 0.5 11n 0.5 11.1n 0.9 16.5n 0.9 16.6n 1.3)
+vtune vts 0 pwl(0 0.5 12n 0.5 12.1n 0.9 18n 0.9 18.1n 1.3)
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
 * V2I, core, buffer, and the divider as the buffer's load
@@ -53,7 +53,7 @@ xbuf p n ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
 .save v(ck)
-.tran 5p 22n
+.tran 5p 24.5n
 
 .control
 set noaskquit
@@ -70,13 +70,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let tf = -1
   meas tran ta when v(ck)=vhalf rise=1 td=7n
   meas tran tb when v(ck)=vhalf rise=4 td=7n
-  meas tran tc when v(ck)=vhalf rise=1 td=12.5n
-  meas tran td when v(ck)=vhalf rise=4 td=12.5n
-  meas tran te when v(ck)=vhalf rise=1 td=18n
-  meas tran tf when v(ck)=vhalf rise=4 td=18n
-  echo "point $code 0.5 $&ta $&tb 11e-9"
-  echo "point $code 0.9 $&tc $&td 16.5e-9"
-  echo "point $code 1.3 $&te $&tf 22e-9"
+  meas tran tc when v(ck)=vhalf rise=1 td=13n
+  meas tran td when v(ck)=vhalf rise=4 td=13n
+  meas tran te when v(ck)=vhalf rise=1 td=19n
+  meas tran tf when v(ck)=vhalf rise=4 td=19n
+  echo "point $code 0.5 $&ta $&tb 12e-9"
+  echo "point $code 0.9 $&tc $&td 18e-9"
+  echo "point $code 1.3 $&te $&tf 24.5e-9"
   destroy all
 end
 rusage time

@@ -59,7 +59,7 @@ xlqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xff fdiv4 0 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xlo.ck) 
-.tran 5p 71n
+.tran 5p 76n
 
 .control
 set noaskquit

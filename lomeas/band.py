@@ -76,12 +76,14 @@ def kvco_mhz_v(freq):
 
 
 def figures(freq):
-    """Every figure that the band bench reports."""
-    low, high = coverage(freq)
+    """Every figure that the band bench reports. The coverage pair is left out where no band holds the centre."""
     kvco = kvco_mhz_v(freq)
-    return {
-        "cover_lo_ghz": low,
-        "cover_hi_ghz": high,
+    values = {}
+    try:
+        values["cover_lo_ghz"], values["cover_hi_ghz"] = coverage(freq)
+    except MeasureError as problem:
+        print(f"coverage: {problem}, so cover_lo_ghz and cover_hi_ghz are not given")
+    values.update({
         "step_min_mhz": steps_mhz(freq).min(),
         "overlap_min_pct": overlaps_pct(freq).min(),
         "kvco_min_mhz_v": kvco.min(),
@@ -94,7 +96,8 @@ def figures(freq):
         "span0_pct": 100 * (freq[0, -1] / freq[0, 0] - 1),
         "span15_pct": 100 * (freq[-1, -1] / freq[-1, 0] - 1),
         "r0": freq[0, 1] / freq[1, 1],
-    }
+    })
+    return values
 
 
 def main(argv=None):

@@ -115,3 +115,12 @@ def test_main_prints_figures(tmp_path, capsys):
     path.write_text(log_text(plan()))
     assert band.main([str(path)]) == 0
     assert "cover_hi_ghz = 2.6" in capsys.readouterr().out
+
+
+def test_uncovered_centre_leaves_out_only_the_coverage(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(plan(top=3.6, ratio=1.02)))
+    assert band.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "cover_lo_ghz =" not in out and "cover_hi_ghz =" not in out
+    assert "kvco_max_mhz_v =" in out and "no band holds" in out
