@@ -1,15 +1,30 @@
 * Ring to CMOS clock buffer
-.subckt lo_buffer P N CK CKB VDD VSS
+.subckt lo_buffer P N EN CK CKB VDD VSS
 
 * AC coupling from the ring
 xcoup_p P gate_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 4x the inverter gate so the gate sees most of VR
 xcoup_n N gate_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, about 4x the inverter gate so the gate sees most of VR
 
 * Self-biased input inverters
-xn1_p first_p gate_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
-xp1_p first_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
-xn1_n first_n gate_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
-xp1_n first_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
+xn1_p first_p gate_p foot_p VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
+xp1_p first_p gate_p head_p VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
+xn1_n first_n gate_n foot_n VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ lvt keeps gain at ss and -40 C near the trip point
+xp1_n first_n gate_n head_n VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ trip point near VDD/2
+
+* Enable
+* The self-biased inverters draw class-A current, so both are cut off at head and foot while EN
+* is low, and their outputs are parked apart (first_p high, first_n low). CK then rests low and
+* CKB high, and the divider holds. A rest with CK = CKB = VDD would let the divider run as a ring.
+xeni enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static, drives four gates
+xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ static, drives four gates
+xft_p foot_p EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 3x the inverter nfet, little added delay
+xft_n foot_n EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xft_p
+xhd_p head_p enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 3x the inverter pfet, little added delay
+xhd_n head_n enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of xhd_p
+xpk_p first_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks first_p high while off
+xpk_n first_n VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ never on, matches the load of xpk_p
+xnk_n first_n enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks first_n low while off
+xnk_p first_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ never on, matches the load of xnk_n
 
 * Feedback resistors
 * The gate settles with about 31 kOhm times 25 fF. A larger value loads P and N less but slows start-up.
@@ -42,5 +57,10 @@ cwire_first_p first_p VSS 1f
 cwire_first_n first_n VSS 1f
 cwire_second_p second_p VSS 2f
 cwire_second_n second_n VSS 2f
+cwire_foot_p foot_p VSS 1f
+cwire_foot_n foot_n VSS 1f
+cwire_head_p head_p VSS 1f
+cwire_head_n head_n VSS 1f
+cwire_enb enb VSS 2f
 
 .ends

@@ -2,7 +2,7 @@
 
 * Switched capacitor unit
 .subckt lo_core_unit P N B VDD VSS
-xcp P PA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ unit step near 6% of the code-0 node load
+xcp P PA sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ one code near 5% of the code-0 frequency
 xcn N PB sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ twin of the P-side unit
 xsw PA B PB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Ron well below 1/(w Cu) at 3 GHz
 xpda PA B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the plates at VSS when on
@@ -28,22 +28,26 @@ cwn ON VSS 4f $ wire estimate
 .ends lo_core_stage
 
 * Input load copy of the buffer front end
-.subckt lo_core_dummy A VDD VSS
+.subckt lo_core_dummy A EN ENB VDD VSS
 xcoup A gate sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same as the buffer coupling cap
-xn1 first gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as the buffer input inverter
-xp1 first gate VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ same as the buffer input inverter
+xn1 first gate foot VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as the buffer input inverter
+xp1 first gate head VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ same as the buffer input inverter
 xfb first gate VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ same self-bias as the buffer
+xen foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same enable footer as the buffer
+xenh head ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same enable header as the buffer
 xn2 VSS first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate load of the second inverter
 xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gate load of the second inverter
 cwg gate VSS 1f $ wire estimate
 cwf first VSS 1f $ wire estimate
+cwt foot VSS 1f $ wire estimate
+cwh head VSS 1f $ wire estimate
 .ends lo_core_dummy
 
 * Core: current source, ring, banks
 .subckt lo_core VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 P N VDD VSS
 
 * Ring supply
-xsrc VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116 $ 2.5 mA at 0.3 V headroom, VBP load near 0.9 pF
+xsrc VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116 $ 1.6 mA at tt with VBP near 0.45 V, 0.9 pF on VBP
 xdec VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, rail ripple below 50 mV
 cwr VR VSS 10f $ wire estimate
 
@@ -115,9 +119,9 @@ xu3_13 P N BAND13 VDD VSS lo_core_unit
 xu3_14 P N BAND14 VDD VSS lo_core_unit
 
 * Buffer input copies on stages 1 and 2
-xd1p P1 VDD VSS lo_core_dummy
-xd1n N1 VDD VSS lo_core_dummy
-xd2p P2 VDD VSS lo_core_dummy
-xd2n N2 VDD VSS lo_core_dummy
+xd1p P1 EN ENB VDD VSS lo_core_dummy
+xd1n N1 EN ENB VDD VSS lo_core_dummy
+xd2p P2 EN ENB VDD VSS lo_core_dummy
+xd2n N2 EN ENB VDD VSS lo_core_dummy
 
 .ends lo_core

@@ -45,3 +45,14 @@ Buffer duty cycle following the input edge shape
 Without a link between its two halves, the buffer's CK duty cycle moved by about 11 ps as the
 ring's edges changed shape, because each half switched on its own input alone. A weak
 cross-coupled inverter pair between the second stages makes the crossings follow P minus N.
+
+Buffer drawing current with EN low
+----------------------------------
+
+The buffer's self-biased input inverters, and their copies on stages 1 and 2, draw class-A
+current whenever VDD is up, so the macro took 0.45 mA at tt with EN low, against leakage only.
+Cutting the inverters off with footers alone made it worse, 2.3 mA: both halves rested at the
+same level, CK and CKB both sat at VDD, and with both latches open the divider ran as a ring.
+The inverters now have a header and a footer, and with EN low their outputs are parked apart,
+so CK rests low and CKB high. The macro then draws 12 nA at tt and 3.1 uA at ff_hot (bench
+``idle``, row ``idle_current``).
