@@ -31,7 +31,8 @@ Faults in the plan
        fed through res_high_po.
      - Bench ``v2i_dc`` at every corner, rows ``v2i_fixed_saturation`` and ``v2i_node_x``.
        Bench ``band`` at ss_cold and ff_hot
-     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 3
+     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The
+       ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 3
    * - 2
      - Tuning leg leaves saturation inside 0.5 to 1.3 V (flat gain above 0.9 V at ss_cold)
      - major
@@ -44,20 +45,20 @@ Faults in the plan
      - critical
      - Spread budgeted apart for codes 0 and 15, supply removed from the fixed leg
      - Bench ``band`` prints S0 and S15 (``f0_hi_ghz``, ``f15_lo_ghz``) at every corner
-     - Not closed. S0 = 3.30 / 1.77 = 1.86 and S15 = 2.23 / 0.88 = 2.53 (``f0_hi_ghz`` at ff_hot over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
+     - Not closed. S0 = 3.31 / 1.78 = 1.86 and S15 = 2.23 / 0.88 = 2.53 (``f0_hi_ghz`` at ff_hot over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
    * - 4
      - Top and gain budget closes at one point only
      - major
      - The tuning budget is a set of inequalities. The model checks them from block runs
      - Bench ``band`` rows ``kvco_max`` and coverage at ff. The model check is not built yet
-     - ``kvco_max`` met, 307 MHz/V at ff_cold. The top at ff_hot is 3.30 GHz, inside the 3.6 GHz count limit
+     - ``kvco_max`` met, 307 MHz/V at ff_cold. The top at ff_hot is 3.31 GHz, inside the 3.6 GHz count limit
    * - 5
      - VBP cannot settle within the start-up time, and its pole is low
      - major
      - Ring source at L = 0.5 um (192 um wide, about 0.9 pF on VBP), VBP driven by the follower
      - Bench ``startup`` prints VBP, VR and buffer settling apart. Bench ``v2i_ac``, row
        ``v2i_bandwidth`` (above 20 MHz)
-     - VBP settles within 1% in 2.4 to 7.7 ns and VR within 5% in 2.4 to 5.6 ns, and the buffer output is steady after 3.0 to 6.8 ns (ss_cold). Bandwidth at least 380 MHz (ss_hot)
+     - VBP settles within 1% in 2.4 to 6.8 ns and VR within 5% in 2.4 to 5.3 ns, and the buffer output is steady after 3.0 to 6.8 ns (ss_cold). Bandwidth at least 380 MHz (ss_hot)
    * - 6
      - FDIV4 at 1.0 GHz fails timing at slow corners
      - major
@@ -82,13 +83,13 @@ Faults in the plan
      - Power at tt only, every bench listed, each run logs its CPU time
      - Every deck ends with ``rusage time``, and ``make signoff`` logs the CPU time of each
        configuration
-     - One whole ``signoff run`` took 1019 s of spec checks and 140 s of faults on 8 cores
+     - One whole CI run took 1392 s for the spec checks and 230 s for the fault on 8 cores, 167 CPU-minutes in all
    * - 10
      - Chain bench switches MODE too early for a slow start
      - minor
      - MODE switches at 40 ns, windows open 25 ns and 55 ns after the start
      - Bench ``chain`` at ss_cold and ss_hot
-     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 30
+     - ``function`` met at every corner, 7 ordered cycles at ss_cold and 9 at ss_hot
 
 Later cases
 -----------
@@ -111,7 +112,7 @@ Later cases
        by two long pfets when it is off, so the switch nodes are biased in both states
      - Bench ``band_step``, row ``band_step``: codes 7 and 8 reached while running, against a
        start at that code
-     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 31
+     - Error at most 0.005% (ff_hot), against one code step of about 3%
    * - 12
      - Nothing holds VTUNE at band centre during calibration, so the chosen band may not reach
        the target
@@ -129,4 +130,5 @@ Later cases
      - Each latch keeper is skewed, the same way in master and slave
      - Scratch runs of ``lo_div2`` from every start state at every corner, and bench ``chain``
        at every corner, rows ``function`` and ``function_typical``
-     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 33
+     - Started correctly at every corner from every state tried. ``function`` met at every
+       corner
