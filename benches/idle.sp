@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 * Enable held low, mode and band lines through standard cells
 ven ena 0 0
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-vmode modea 0 pulse(0 {vdd} 40n 100p 100p 1u 2u)
+vmode modea 0 0
 xbmode modea 0 0 vdd vdd mode sky130_fd_sc_hd__buf_2
 vb0 bin0 0 {code > 0 ? vdd : 0}
 xbb0 bin0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2

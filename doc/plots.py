@@ -15,8 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lomeas.band import TUNE_POINTS, read_points  # noqa: E402
 from lomeas.waves import read_wrdata  # noqa: E402
-
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+from results import CORNERS  # noqa: E402
 
 
 def band_plot(runs, out):

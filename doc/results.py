@@ -11,17 +11,19 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 START, END = "<!-- results: made by doc/results.py -->", "<!-- end of results -->"
 
 
-def rows():
-    """Every [[spec]] row of the locked limits and of the project's configuration, in order."""
+def load(key):
+    """Every entry under key in the locked limits and the project's configuration, in order."""
     found = []
     for name in ("signoff/ringlo.limits.toml", "signoff/ringlo.toml"):
         with open(ROOT / name, "rb") as handle:
-            found += tomllib.load(handle).get("spec", [])
+            found += tomllib.load(handle).get(key, [])
     return found
+
+
+CORNERS = tuple(corner["name"] for corner in load("corner"))
 
 
 def limit(row):
@@ -62,11 +64,11 @@ def table(folder):
             values.setdefault(entry["row"], []).append(entry)
     status = {}
     for line in (folder / "table.md").read_text().splitlines()[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        status[cells[0]] = cells[-1]
+        parts = [part.strip() for part in line.strip("|").split("|")]
+        status[parts[0]] = parts[-1]
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Mismatch at tt (worst) | Status |",
              "|---" * (len(CORNERS) + 4) + "|"]
-    for row in rows():
+    for row in load("spec"):
         entries = values.get(row["name"], [])
         by_corner = {entry["where"]: entry["value"] for entry in entries}
         samples = [float(entry["value"]) for entry in entries if "sample" in entry["where"]]
