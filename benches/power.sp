@@ -5,6 +5,7 @@ Supply power at 1.9 GHz in divide-by-2
 .include "../cells/lo_div2.spice"
 .include "../cells/lo_mux.spice"
 .include "../cells/lo_top.spice"
+.include "band_lines.inc"
 
 .param code=7 vt=0.9
 .csparam vhalf={vdd/2}
@@ -16,36 +17,7 @@ ven ena 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 vmode modea 0 0
 xbmode modea 0 0 vdd vdd mode sky130_fd_sc_hd__buf_2
-vb0 bin0 0 {code > 0 ? vdd : 0}
-xbb0 bin0 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
-vb1 bin1 0 {code > 1 ? vdd : 0}
-xbb1 bin1 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
-vb2 bin2 0 {code > 2 ? vdd : 0}
-xbb2 bin2 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-vb3 bin3 0 {code > 3 ? vdd : 0}
-xbb3 bin3 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
-vb4 bin4 0 {code > 4 ? vdd : 0}
-xbb4 bin4 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
-vb5 bin5 0 {code > 5 ? vdd : 0}
-xbb5 bin5 0 0 vdd vdd band5 sky130_fd_sc_hd__buf_2
-vb6 bin6 0 {code > 6 ? vdd : 0}
-xbb6 bin6 0 0 vdd vdd band6 sky130_fd_sc_hd__buf_2
-vb7 bin7 0 {code > 7 ? vdd : 0}
-xbb7 bin7 0 0 vdd vdd band7 sky130_fd_sc_hd__buf_2
-vb8 bin8 0 {code > 8 ? vdd : 0}
-xbb8 bin8 0 0 vdd vdd band8 sky130_fd_sc_hd__buf_2
-vb9 bin9 0 {code > 9 ? vdd : 0}
-xbb9 bin9 0 0 vdd vdd band9 sky130_fd_sc_hd__buf_2
-vb10 bin10 0 {code > 10 ? vdd : 0}
-xbb10 bin10 0 0 vdd vdd band10 sky130_fd_sc_hd__buf_2
-vb11 bin11 0 {code > 11 ? vdd : 0}
-xbb11 bin11 0 0 vdd vdd band11 sky130_fd_sc_hd__buf_2
-vb12 bin12 0 {code > 12 ? vdd : 0}
-xbb12 bin12 0 0 vdd vdd band12 sky130_fd_sc_hd__buf_2
-vb13 bin13 0 {code > 13 ? vdd : 0}
-xbb13 bin13 0 0 vdd vdd band13 sky130_fd_sc_hd__buf_2
-vb14 bin14 0 {code > 14 ? vdd : 0}
-xbb14 bin14 0 0 vdd vdd band14 sky130_fd_sc_hd__buf_2
+xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code}
 
 * Fine tune through 10 kOhm of poly
 vtune vts 0 {vt}

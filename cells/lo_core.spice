@@ -44,7 +44,7 @@ cwh head VSS 1f $ wire estimate
 .ends lo_core_dummy
 
 * Core: current source, ring, banks
-.subckt lo_core VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 P N VDD VSS
+.subckt lo_core VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 P N VR VDD VSS
 
 * Ring supply
 xsrc VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116 $ 1.6 mA at tt with VBP near 0.45 V, 0.9 pF on VBP
