@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit signoff pending sim clean
+.PHONY: all main test unit signoff pending sim clean spread
 
 all: main
 
@@ -34,3 +34,7 @@ sim:
 
 clean:
 	rm -rf build spec
+
+# Spread breakdown, one factor at a time, outside CI
+spread:
+	$(PYTHON) studies/spread.py
