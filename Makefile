@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit signoff pending sim clean
+.PHONY: all main test unit layout signoff pending sim clean
 
 all: main
 
@@ -18,7 +18,11 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn core from its generator script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  /usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
