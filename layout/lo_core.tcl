@@ -328,12 +328,13 @@ proc build_row {cell specs tracks} {
         set xdrn [expr {$x + $last_x + 124}]
         set sources {}
         set drains {}
+        set spread [expr {[llength $xs] == 2 ? "v" : "h"}]
         foreach sx $xs index [lsearch -all $xs *] {
             if {$index % 2 == 0} {
-                via1 $sx $ys v h
+                via1 $sx $ys v $spread
                 lappend sources $sx
             } else {
-                via1 $sx $yd v h
+                via1 $sx $yd v $spread
                 lappend drains $sx
             }
         }
@@ -457,6 +458,7 @@ proc build_unit {} {
     via1 [expr {$unit_px - 193}] 0 v h
     via2 [expr {$unit_px - 193}] 0 h
     via3 [expr {$unit_px - 193}] 0
+    rect metal3 [expr {$unit_px - 243}] -50 [expr {$unit_px - 143}] 50
 }
 build_unit
 
