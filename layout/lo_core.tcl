@@ -493,7 +493,18 @@ proc build_bank {} {
     vline metal4 $start [expr {-$exit_y - 50}] [expr {-$unit_cy + 256}] 50
 
     # Supply rail through the wells
-    hline metal4 0 [expr {$unit_pitch + 40}] [expr {$last * $unit_pitch + $unit_pitch}] 40
+    hline metal4 0 -110 [expr {$last * $unit_pitch + $unit_pitch}] 40
+
+    # Dummy caps on the supply, so that no plate floats: rows joined along their middle,
+    # the end columns down to the rail
+    set row_start [expr {$unit_pitch - 110}]
+    set row_end [expr {$last * $unit_pitch + 110}]
+    hline metal4 $dummy_cy $row_start $row_end 100
+    hline metal4 [expr {-$dummy_cy}] $row_start $row_end 100
+    foreach x [list 0 [expr {$last * $unit_pitch}]] {
+        rect metal4 [expr {$x - 110}] 0 [expr {$x + 110}] [expr {$dummy_cy - 256}]
+        rect metal4 [expr {$x - 110}] [expr {-$dummy_cy + 256}] [expr {$x + 110}] 0
+    }
 }
 build_bank
 
