@@ -453,6 +453,15 @@ proc build_unit {} {
     hline metal2 0 $band_x [expr {$unit_nx - 124}] 26
     via2 $band_x 0 h
 
+    # Guard rings of the three nfets to the ground rail
+    vline metal1 [expr {$unit_nx - 158}] 135 [expr {$unit_dy - 107}] 23
+    vline metal1 [expr {$unit_nx - 158}] [expr {-$unit_dy + 107}] -135 23
+    hline metal1 300 [expr {$unit_nx - 158}] -340 23
+    via1 -340 300 h h
+    via2 -340 300 h
+    via3 -340 300
+    rect metal3 -390 250 -290 350
+
     # Well ties to the supply rail
     vline metal1 [expr {$unit_px - 193}] [expr {-$unit_dy}] $unit_dy 23
     via1 [expr {$unit_px - 193}] 0 v h
@@ -492,19 +501,20 @@ proc build_bank {} {
     vline metal4 $start [expr {$unit_cy - 256}] [expr {$exit_y + 50}] 50
     vline metal4 $start [expr {-$exit_y - 50}] [expr {-$unit_cy + 256}] 50
 
-    # Supply rail through the wells
-    hline metal4 0 -110 [expr {$last * $unit_pitch + $unit_pitch}] 40
+    # Supply and ground rails through the units
+    set right [expr {$last * $unit_pitch + $unit_pitch}]
+    hline metal4 0 -110 $right 40
+    hline metal4 300 [expr {$unit_pitch - 390}] $right 40
 
-    # Dummy caps on the supply, so that no plate floats: rows joined along their middle,
-    # the end columns down to the rail
-    set row_start [expr {$unit_pitch - 110}]
-    set row_end [expr {$last * $unit_pitch + 110}]
-    hline metal4 $dummy_cy $row_start $row_end 100
-    hline metal4 [expr {-$dummy_cy}] $row_start $row_end 100
-    foreach x [list 0 [expr {$last * $unit_pitch}]] {
-        rect metal4 [expr {$x - 110}] 0 [expr {$x + 110}] [expr {$dummy_cy - 256}]
-        rect metal4 [expr {$x - 110}] [expr {-$dummy_cy + 256}] [expr {$x + 110}] 0
-    }
+    # Dummy caps on the supply, so that no plate floats: the rows along their middle, the first
+    # column down to the supply rail, the last one up and down to the rows
+    hline metal4 $dummy_cy [expr {$unit_pitch - 110}] $right 100
+    hline metal4 [expr {-$dummy_cy}] [expr {$unit_pitch - 110}] $right 100
+    rect metal4 -110 0 110 [expr {$dummy_cy - 256}]
+    rect metal4 -110 [expr {-$dummy_cy + 256}] 110 0
+    set x [expr {$last * $unit_pitch}]
+    rect metal4 [expr {$x - 110}] $unit_cy [expr {$x + 110}] [expr {$dummy_cy - 256}]
+    rect metal4 [expr {$x - 110}] [expr {-$dummy_cy + 256}] [expr {$x + 110}] [expr {-$unit_cy}]
 }
 build_bank
 
@@ -593,6 +603,7 @@ set rail(VR) [expr {$stage_right + 360}]
 set jog(N) [expr {$stage_right + 560}]
 set jog(P) [expr {$stage_right + 760}]
 set rail(VDD) [expr {$bank_x + $bank_columns * $unit_pitch + 400}]
+set rail(bank_VSS) [expr {$rail(VDD) + 300}]
 set reach [dict create]
 
 # Record a via from a metal 4 run onto a metal 3 line
@@ -631,9 +642,16 @@ for {set k 0} {$k < 3} {incr k} {
     vline metal4 $jog(N) [expr {$bank_y - $exit_y - 50}] $on_y 50
     hline metal4 [expr {$bank_y - $exit_y}] $jog(N) [expr {$bank_x + $unit_pitch / 2}] 50
 
-    # Bank supply rail
-    hline metal4 $bank_y [expr {$bank_x + ($bank_columns - 1) * $unit_pitch}] $rail(VDD) 40
+    # Bank rails and dummy rows
+    set bank_right [expr {$bank_x + $bank_columns * $unit_pitch}]
+    hline metal4 $bank_y $bank_right $rail(VDD) 40
     tap rail VDD $rail(VDD) $bank_y
+    foreach y [list [expr {$bank_y + $dummy_cy}] [expr {$bank_y - $dummy_cy}]] {
+        hline metal4 $y $bank_right $rail(VDD) 100
+        tap rail VDD $rail(VDD) $y
+    }
+    hline metal4 [expr {$bank_y + 300}] $bank_right $rail(bank_VSS) 40
+    tap rail bank_VSS $rail(bank_VSS) [expr {$bank_y + 300}]
 }
 
 # Band lines through the three banks, in the slots' thermometer order
@@ -682,6 +700,9 @@ foreach net {VSS VR VDD} {
     hline metal4 $y [dict get $bias right] $rail($net) 34
     tap rail $net $rail($net) $y
 }
+set y [expr {$bias_y + [track $bias VSS]}]
+hline metal4 $y $rail(VSS) $rail(bank_VSS) 34
+tap rail bank_VSS $rail(bank_VSS) $y
 
 # Rail source below the banks
 set source_y [expr {-$exit_y - 450 - [dict get $source top]}]
