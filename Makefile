@@ -20,7 +20,7 @@ unit:
 
 # Drawn core from its generator script
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \

@@ -53,7 +53,7 @@ cd $out_dir
 snap internal
 drc off
 
-# Internal units: 5 nm
+# Convert microns to internal units of 5 nm
 proc iu {microns} { return [expr {int(round($microns * 200.0))}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -61,7 +61,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Cut of the given size with its two metals grown along their wires
+# Paint a cut with its two metals grown along their wires
 proc cut {type size x y lower lower_dir upper upper_dir {lower_more 10} {upper_more 10}} {
     set h [expr {$size / 2}]
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -171,7 +171,7 @@ proc make_device {name model args} {
     return $info
 }
 
-# Orientation as getcell takes it: 90 turns clockwise
+# Turn a point as getcell does, 90 being a quarter turn clockwise
 proc turn {orient x y} {
     switch -- $orient {
         0 { return [list $x $y] }
@@ -203,6 +203,7 @@ proc mos {name model w l nf} {
 }
 
 # Generate every device
+puts "generating devices"
 load scratch
 mos ring_pd $ring_nfet $drive_nw $ring_l [fingers $drive_nw]
 mos ring_pu $ring_pfet $drive_pw $ring_l [fingers $drive_pw]
@@ -234,7 +235,7 @@ make_device copy_res sky130_fd_pr__res_high_po_0p35 w $copy_res_w l $copy_res_l
 proc hline {layer y x1 x2 half} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vline {layer x y1 y2 half} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
-# Terminals of a device placed upright at (x, y)
+# Find the terminals of a device placed upright at (x, y)
 proc terminals {name x y} {
     global devices
     set info $devices($name)
@@ -263,8 +264,8 @@ proc join_gates {gates} {
     rect metal1 [expr {$x1 - 12}] [expr {$y1 - 6}] [expr {$x2 + 12}] [expr {$y2 + 6}]
 }
 
-# Device row: each terminal rises on metal 3 to its net's metal 4 track above the row.
-# specs holds {device gate source drain body}; tracks are listed from the bottom up.
+# Device row. Each terminal rises on metal 3 to its net's metal 4 track above the row.
+# A spec holds {device gate source drain body}, and tracks are listed from the bottom up.
 proc build_row {cell specs tracks} {
     global devices
     load $cell
@@ -313,7 +314,7 @@ proc build_row {cell specs tracks} {
             set yd [expr {$centre + $width / 4}]
         }
 
-        # Gate
+        # Wire the gate
         set gates [dict get $t gates]
         join_gates $gates
         lassign [lindex $gates 0] gx1 gy1 gx2 gy2
@@ -323,7 +324,7 @@ proc build_row {cell specs tracks} {
         hline metal2 $yg $xg [expr {($gx1 + $gx2) / 2}] 26
         lappend rises [list $xg $yg $gate]
 
-        # Source and drain
+        # Wire source and drain
         set xsrc [expr {$x + $first_x - 272}]
         set xdrn [expr {$x + $last_x + 124}]
         set sources {}
@@ -342,13 +343,13 @@ proc build_row {cell specs tracks} {
         hline metal2 $yd [expr {[lindex $drains 0] - 26}] $xdrn 26
         lappend rises [list $xsrc $ys $source] [list $xdrn $yd $drain]
 
-        # Body tied to the source through the guard ring
+        # Tie the body to the source
         if {$body eq $source} {
             via1 [dict get $t guard] $ys v h
         }
     }
 
-    # Tracks and risers
+    # Draw tracks and risers
     set width_end [expr {$cursor - 70}]
     set levels [dict create]
     set y [expr {$top + 200}]
@@ -376,7 +377,7 @@ set unit_dy 480
 set unit_cy 1020
 set dummy_cy 1920
 
-# A unit cap with both plates shorted, which loads nothing in the netlist
+# Place a unit cap with both plates shorted, which loads nothing in the netlist
 proc dummy_cap {x y orient} {
     global devices
     place unit_cap $x $y $orient
@@ -392,7 +393,7 @@ proc build_unit {} {
     load lo_core_unit
     set band_x [expr {-$unit_pitch / 2}]
 
-    # Switch across the middle, pull-downs and pull-ups above and below it
+    # Place the switch across the middle, pull-downs and pull-ups above and below it
     place switch $unit_nx 0 270
     place pull_down $unit_nx $unit_dy 0
     place pull_up $unit_px $unit_dy 0
@@ -415,7 +416,7 @@ proc build_unit {} {
         set n_gate [expr {[lindex [dict get $down gates] 0 1] + 17}]
         set p_gate [expr {[lindex [dict get $up gates] 0 1] + 17}]
         if {$side < 0} {
-            # Turned half a turn: strips swap sides and the centre mirrors
+            # Mirror the terminals of the devices turned half a turn
             set n_y [expr {-$unit_dy - ($n_y + $unit_dy)}]
             set p_y [expr {-$unit_dy - ($p_y + $unit_dy)}]
             set n_gate [expr {-$unit_dy - ($n_gate + $unit_dy)}]
@@ -428,7 +429,7 @@ proc build_unit {} {
             lassign [list $p_strip $p_other] p_other p_strip
         }
 
-        # Plate node: switch, pull-down, pull-up and the cap's bottom plate
+        # Join the plate node to the cap's bottom plate
         set node_y [expr {($n_y + $p_y) / 2}]
         via1 $n_strip $n_y v h
         via1 $p_strip $p_y v h
@@ -438,11 +439,11 @@ proc build_unit {} {
         via2 0 $node_y h
         rect metal3 -190 [expr {$node_y - $side * 38}] 190 [expr {$side * ($unit_cy - 336)}]
 
-        # Sources tied to their guard rings
+        # Tie sources to guard rings
         hline metal1 $n_y $n_other $n_guard 23
         hline metal1 $p_y $p_other $p_guard 23
 
-        # Gates to the band line
+        # Take the gates to the band line
         set gate_y [expr {($n_gate + $p_gate) / 2}]
         via1 $unit_nx $n_gate h h
         via1 $unit_px $p_gate h h
@@ -453,7 +454,7 @@ proc build_unit {} {
     hline metal2 0 $band_x [expr {$unit_nx - 124}] 26
     via2 $band_x 0 h
 
-    # Guard rings of the three nfets to the ground rail
+    # Ground the nfet guard rings
     vline metal1 [expr {$unit_nx - 158}] 135 [expr {$unit_dy - 107}] 23
     vline metal1 [expr {$unit_nx - 158}] [expr {-$unit_dy + 107}] -135 23
     hline metal1 300 [expr {$unit_nx - 158}] -340 23
@@ -462,7 +463,7 @@ proc build_unit {} {
     via3 -340 300
     rect metal3 -390 250 -290 350
 
-    # Well ties to the supply rail
+    # Tie the wells to the supply
     vline metal1 [expr {$unit_px - 193}] [expr {-$unit_dy}] $unit_dy 23
     via1 [expr {$unit_px - 193}] 0 v h
     via2 [expr {$unit_px - 193}] 0 h
@@ -471,7 +472,7 @@ proc build_unit {} {
 }
 build_unit
 
-# Bank: 15 units in a row, common-centroid about its middle, inside a ring of dummy caps
+# Bank of 15 units, common-centroid about its middle, in a ring of dummy caps
 set bank_columns 17
 set bank_half 2256
 set exit_y 2376
@@ -493,7 +494,7 @@ proc build_bank {} {
         }
     }
 
-    # Ring node buses over the top plates, leaving past the first unit
+    # Run the node buses over the top plates and out past the first unit
     set start [expr {$unit_pitch / 2}]
     set end [expr {($last - 1) * $unit_pitch + 110}]
     rect metal4 [expr {$start - 50}] [expr {$unit_cy - 256}] $end [expr {$unit_cy - 36}]
@@ -501,13 +502,12 @@ proc build_bank {} {
     vline metal4 $start [expr {$unit_cy - 256}] [expr {$exit_y + 50}] 50
     vline metal4 $start [expr {-$exit_y - 50}] [expr {-$unit_cy + 256}] 50
 
-    # Supply and ground rails through the units
+    # Run the supply and ground rails
     set right [expr {$last * $unit_pitch + $unit_pitch}]
     hline metal4 0 -110 $right 40
     hline metal4 300 [expr {$unit_pitch - 390}] $right 40
 
-    # Dummy caps on the supply, so that no plate floats: the rows along their middle, the first
-    # column down to the supply rail, the last one up and down to the rows
+    # Hold the dummy caps on the supply so that no plate floats
     hline metal4 $dummy_cy [expr {$unit_pitch - 110}] $right 100
     hline metal4 [expr {-$dummy_cy}] [expr {$unit_pitch - 110}] $right 100
     rect metal4 -110 0 110 [expr {$dummy_cy - 256}]
@@ -516,6 +516,7 @@ proc build_bank {} {
     rect metal4 [expr {$x - 110}] $unit_cy [expr {$x + 110}] [expr {$dummy_cy - 256}]
     rect metal4 [expr {$x - 110}] [expr {-$dummy_cy + 256}] [expr {$x + 110}] [expr {-$unit_cy}]
 }
+puts "drawing the banks"
 build_bank
 
 # Ring stage
@@ -524,7 +525,7 @@ set stage [build_row lo_core_stage [list \
     [list ring_pd IP VSS OP VSS] [list latch_pd ON VSS OP VSS] [list latch_pd OP VSS ON VSS] [list ring_pd IN VSS ON VSS]] \
     {VSS IP IN ON OP VR}]
 
-# Buffer input copy: devices, feedback resistor below them, coupling cap above
+# Buffer input copy
 proc build_copy {} {
     global devices
     set row [build_row lo_core_copy [list \
@@ -535,7 +536,7 @@ proc build_copy {} {
     set right [dict get $row right]
     set middle [expr {$right / 2}]
 
-    # Resistor across the row, its ends beyond the devices
+    # Place the resistor under the row, its ends beyond the devices
     set res_y [expr {[dict get $row bottom] - 500}]
     place copy_res $middle $res_y 90
     set ends {}
@@ -556,7 +557,7 @@ proc build_copy {} {
     set left [expr {min(0, $left)}]
     set far [expr {max($right, $far)}]
 
-    # Coupling cap: bottom plate down to the gate track, top plate is the port
+    # Place the coupling cap above the tracks
     set gate_y [dict get $levels gate]
     set cap_y [expr {$gate_y + 620}]
     place copy_cap $middle $cap_y 0
@@ -580,6 +581,7 @@ set bias [build_row lo_core_bias [list \
 set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR VBP}]
 
 # Core
+puts "assembling lo_core"
 load lo_core
 proc put {cell x y} {
     box values 0 0 0 0
@@ -593,7 +595,7 @@ set bank_x [expr {$stage_right + 1490}]
 set bank_pitch 5000
 set spine_pitch 160
 
-# Vertical lines on metal 3: ring nodes and controls left of the stages, rails right of them
+# Place metal 3 lines, ring nodes and controls left of the stages and rails right of them
 set left_nets {P1 N1 P2 N2 P N EN ENB VDD VSS}
 foreach net $left_nets index [lsearch -all $left_nets *] {
     set line($net) [expr {-200 - $index * $spine_pitch}]
@@ -613,7 +615,7 @@ proc tap {lines net x y} {
     dict lappend reach $lines/$net $y
 }
 
-# Stages beside their banks
+# Place the stages beside their banks
 set stage_nets {{P N P1 N1} {P1 N1 P2 N2} {P2 N2 P N}}
 for {set k 0} {$k < 3} {incr k} {
     set bank_y [expr {(2 - $k) * $bank_pitch}]
@@ -632,7 +634,7 @@ for {set k 0} {$k < 3} {incr k} {
         tap rail $net $rail($net) $y
     }
 
-    # Outputs to the banks' node buses
+    # Take the outputs to the node buses
     set op_y [expr {$stage_y + [track $stage OP]}]
     set on_y [expr {$stage_y + [track $stage ON]}]
     hline metal4 $op_y $stage_right $jog(P) 34
@@ -642,7 +644,7 @@ for {set k 0} {$k < 3} {incr k} {
     vline metal4 $jog(N) [expr {$bank_y - $exit_y - 50}] $on_y 50
     hline metal4 [expr {$bank_y - $exit_y}] $jog(N) [expr {$bank_x + $unit_pitch / 2}] 50
 
-    # Bank rails and dummy rows
+    # Join the bank rails and dummy rows
     set bank_right [expr {$bank_x + $bank_columns * $unit_pitch}]
     hline metal4 $bank_y $bank_right $rail(VDD) 40
     tap rail VDD $rail(VDD) $bank_y
@@ -654,7 +656,7 @@ for {set k 0} {$k < 3} {incr k} {
     tap rail bank_VSS $rail(bank_VSS) [expr {$bank_y + 300}]
 }
 
-# Band lines through the three banks, in the slots' thermometer order
+# Draw the band lines through the banks
 set band_top [expr {2 * $bank_pitch + $bank_half + 600}]
 set band_bottom [expr {-$bank_half - 100}]
 foreach code $slot_codes slot [lsearch -all $slot_codes *] {
@@ -663,7 +665,7 @@ foreach code $slot_codes slot [lsearch -all $slot_codes *] {
     label_at BAND$code metal3 $x [expr {$band_top - 30}]
 }
 
-# Buffer input copies beside stages 1 and 2, with their caps on the ring nodes
+# Place the buffer input copies beside stages 1 and 2
 set copy_width [expr {[dict get $copy right] - [dict get $copy left]}]
 set copy_right [expr {$line(VSS) - 342 - [dict get $copy right]}]
 set copy_left [expr {$copy_right - $copy_width - 300}]
@@ -687,7 +689,7 @@ foreach k {0 1} nets {{P1 N1} {P2 N2}} {
     }
 }
 
-# Enable, rail pull-down and hold above stage 1
+# Place enable, rail pull-down and hold above stage 1
 set bias_y [expr {2 * $bank_pitch + $exit_y + 450 - [dict get $bias bottom]}]
 put lo_core_bias 0 $bias_y
 foreach net {EN ENB P1 VDD VSS} {
@@ -704,7 +706,7 @@ set y [expr {$bias_y + [track $bias VSS]}]
 hline metal4 $y $rail(VSS) $rail(bank_VSS) 34
 tap rail bank_VSS $rail(bank_VSS) $y
 
-# Rail source below the banks
+# Place the rail source below the banks
 set source_y [expr {-$exit_y - 450 - [dict get $source top]}]
 put lo_core_source $bank_x $source_y
 set y [expr {$source_y + [track $source VR]}]
@@ -715,7 +717,7 @@ hline metal4 $y [expr {$bank_x + [dict get $source right]}] $rail(VDD) 34
 tap rail VDD $rail(VDD) $y
 set vbp_y [expr {$source_y + [track $source VBP]}]
 
-# Rail decoupling below stage 3: top plate on VR, bottom plate on VSS
+# Place the rail decoupling below stage 3
 set decap_x [expr {$rail(VSS) - 342 - 3186 - 400}]
 set decap_y [expr {-$stage_middle + [dict get $stage bottom] - 400 - 3040}]
 place decap $decap_x $decap_y 0
@@ -737,7 +739,7 @@ foreach key [dict keys $reach] {
     vline metal3 $x [expr {[lindex $ys 0] - 42}] [expr {[lindex $ys end] + 42}] 42
 }
 
-# Ports, in the schematic's order
+# Label the ports in the schematic's order
 label_at VBP metal4 [expr {$bank_x + 100}] $vbp_y
 set en_ys [lsort -integer [dict get $reach line/EN]]
 label_at EN metal3 $line(EN) [lindex $en_ys 0]

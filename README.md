@@ -83,6 +83,7 @@ One bench at one corner is `make sim BENCH=band CORNER=ss_cold`.
 |---|---|
 | `cells/` | One SPICE file per block (`lo_v2i`, `lo_core`, `lo_buffer`, `lo_div2`, `lo_mux`) and `lo_top`, wiring only |
 | `benches/` | ngspice decks, one per figure group |
+| `layout/` | Magic script that draws `lo_core` from the PDK's device generators into `build/layout/` (`make layout`) |
 | `lomeas/` | Measurement scripts that the benches call after a run |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
 | `tests/` | Unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
