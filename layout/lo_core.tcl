@@ -660,9 +660,8 @@ for {set k 0} {$k < 3} {incr k} {
 set band_top [expr {2 * $bank_pitch + $bank_half + 600}]
 set band_bottom [expr {-$bank_half - 100}]
 foreach code $slot_codes slot [lsearch -all $slot_codes *] {
-    set x [expr {$bank_x + ($slot + 1) * $unit_pitch - $unit_pitch / 2}]
-    vline metal3 $x $band_bottom $band_top 30
-    label_at BAND$code metal3 $x [expr {$band_top - 30}]
+    set band_x($code) [expr {$bank_x + ($slot + 1) * $unit_pitch - $unit_pitch / 2}]
+    vline metal3 $band_x($code) $band_bottom $band_top 30
 }
 
 # Place the buffer input copies beside stages 1 and 2
@@ -743,6 +742,9 @@ foreach key [dict keys $reach] {
 label_at VBP metal4 [expr {$bank_x + 100}] $vbp_y
 set en_ys [lsort -integer [dict get $reach line/EN]]
 label_at EN metal3 $line(EN) [lindex $en_ys 0]
+for {set code 0} {$code < [llength $slot_codes]} {incr code} {
+    label_at BAND$code metal3 $band_x($code) [expr {$band_top - 30}]
+}
 set p_ys [lsort -integer [dict get $reach line/P]]
 label_at P metal3 $line(P) [lindex $p_ys 0]
 set n_ys [lsort -integer [dict get $reach line/N]]
