@@ -370,12 +370,18 @@ proc build_row {cell specs tracks} {
 
 # Switched unit
 
-set unit_pitch 1040
 set unit_nx -240
 set unit_px 260
 set unit_dy 480
-set unit_cy 1020
-set dummy_cy 1920
+
+# Set the unit's rows and pitch from its cap, turned a quarter so that the bottom plate's tab
+# points away from the devices. Caps keep 1.34 um from unrelated metal 3 (capm.11).
+lassign [dict get $devices(unit_cap) cap] cap_x1 cap_y1 cap_x2 cap_y2
+lassign [dict get $devices(unit_cap) plate] plate_x1 plate_y1 plate_x2 plate_y2
+lassign [dict get $devices(unit_cap) top] top_x1 top_y1 top_x2 top_y2
+set unit_cy [expr {$unit_dy + [lindex [dict get $devices(pull_up) well] 3] + 18 - $cap_x1}]
+set dummy_cy [expr {$unit_cy + $plate_x2 + 268 - $cap_x1}]
+set unit_pitch [expr {max(1040, 2 * ($cap_y2 + 302))}]
 
 # Place a unit cap with both plates shorted, which loads nothing in the netlist
 proc dummy_cap {x y orient} {
@@ -389,7 +395,7 @@ proc dummy_cap {x y orient} {
 }
 
 proc build_unit {} {
-    global unit_pitch unit_nx unit_px unit_dy unit_cy devices
+    global unit_pitch unit_nx unit_px unit_dy unit_cy plate_x2 plate_y2 devices
     load lo_core_unit
     set band_x [expr {-$unit_pitch / 2}]
 
@@ -437,7 +443,7 @@ proc build_unit {} {
         via1 -200 [expr {$side * 44}] h h
         vline metal2 -200 [expr {$side * 18}] $n_y 26
         via2 0 $node_y h
-        rect metal3 -190 [expr {$node_y - $side * 38}] 190 [expr {$side * ($unit_cy - 336)}]
+        rect metal3 [expr {-$plate_y2}] [expr {$node_y - $side * 38}] $plate_y2 [expr {$side * ($unit_cy - $plate_x2)}]
 
         # Tie sources to guard rings
         hline metal1 $n_y $n_other $n_guard 23
@@ -474,11 +480,11 @@ build_unit
 
 # Bank of 15 units, common-centroid about its middle, in a ring of dummy caps
 set bank_columns 17
-set bank_half 2256
-set exit_y 2376
+set bank_half [expr {$dummy_cy + $plate_x2}]
+set exit_y [expr {$bank_half + 120}]
 
 proc build_bank {} {
-    global unit_pitch unit_cy dummy_cy bank_columns exit_y
+    global unit_pitch unit_cy dummy_cy bank_columns exit_y top_x1 top_x2 top_y2
     load lo_core_bank
     set last [expr {$bank_columns - 1}]
     for {set column 0} {$column < $bank_columns} {incr column} {
@@ -496,11 +502,13 @@ proc build_bank {} {
 
     # Run the node buses over the top plates and out past the first unit
     set start [expr {$unit_pitch / 2}]
-    set end [expr {($last - 1) * $unit_pitch + 110}]
-    rect metal4 [expr {$start - 50}] [expr {$unit_cy - 256}] $end [expr {$unit_cy - 36}]
-    rect metal4 [expr {$start - 50}] [expr {-$unit_cy + 36}] $end [expr {-$unit_cy + 256}]
-    vline metal4 $start [expr {$unit_cy - 256}] [expr {$exit_y + 50}] 50
-    vline metal4 $start [expr {-$exit_y - 50}] [expr {-$unit_cy + 256}] 50
+    set end [expr {($last - 1) * $unit_pitch + $top_y2}]
+    set near [expr {$unit_cy + $top_x1}]
+    set far [expr {$unit_cy + $top_x2}]
+    rect metal4 [expr {$start - 50}] $near $end $far
+    rect metal4 [expr {$start - 50}] [expr {-$far}] $end [expr {-$near}]
+    vline metal4 $start $near [expr {$exit_y + 50}] 50
+    vline metal4 $start [expr {-$exit_y - 50}] [expr {-$near}] 50
 
     # Run the supply and ground rails
     set right [expr {$last * $unit_pitch + $unit_pitch}]
@@ -510,13 +518,14 @@ proc build_bank {} {
     # Hold the dummy caps on the supply so that no plate floats
     hline metal4 $dummy_cy [expr {$unit_pitch - 110}] $right 100
     hline metal4 [expr {-$dummy_cy}] [expr {$unit_pitch - 110}] $right 100
-    rect metal4 -110 0 110 [expr {$dummy_cy - 256}]
-    rect metal4 -110 [expr {-$dummy_cy + 256}] 110 0
+    set reach [expr {$dummy_cy + $top_x1}]
+    rect metal4 [expr {-$top_y2}] 0 $top_y2 $reach
+    rect metal4 [expr {-$top_y2}] [expr {-$reach}] $top_y2 0
     set x [expr {$last * $unit_pitch}]
-    rect metal4 [expr {$x - 110}] $unit_cy [expr {$x + 110}] [expr {$dummy_cy - 256}]
-    rect metal4 [expr {$x - 110}] [expr {-$dummy_cy + 256}] [expr {$x + 110}] [expr {-$unit_cy}]
+    rect metal4 [expr {$x - $top_y2}] $unit_cy [expr {$x + $top_y2}] $reach
+    rect metal4 [expr {$x - $top_y2}] [expr {-$reach}] [expr {$x + $top_y2}] [expr {-$unit_cy}]
 }
-puts "drawing the banks"
+puts "drawing the banks: unit pitch $unit_pitch, cap rows at $unit_cy and $dummy_cy, bank pitch [expr {2 * $exit_y + 248}]"
 build_bank
 
 # Ring stage
@@ -559,7 +568,7 @@ proc build_copy {} {
 
     # Place the coupling cap above the tracks
     set gate_y [dict get $levels gate]
-    set cap_y [expr {$gate_y + 620}]
+    set cap_y [expr {$gate_y + 320 - [lindex [dict get $devices(copy_cap) cap] 1]}]
     place copy_cap $middle $cap_y 0
     set info $devices(copy_cap)
     lassign [turn_rect 0 [dict get $info tab] $middle $cap_y] tx1 ty1 tx2 ty2
@@ -592,7 +601,7 @@ proc track {row net} { return [dict get $row tracks $net] }
 set stage_right [dict get $stage right]
 set stage_middle [expr {([dict get $stage bottom] + [dict get $stage top]) / 2}]
 set bank_x [expr {$stage_right + 1490}]
-set bank_pitch 5000
+set bank_pitch [expr {2 * $exit_y + 248}]
 set spine_pitch 160
 
 # Place metal 3 lines, ring nodes and controls left of the stages and rails right of them
@@ -717,8 +726,9 @@ tap rail VDD $rail(VDD) $y
 set vbp_y [expr {$source_y + [track $source VBP]}]
 
 # Place the rail decoupling below stage 3
-set decap_x [expr {$rail(VSS) - 342 - 3186 - 400}]
-set decap_y [expr {-$stage_middle + [dict get $stage bottom] - 400 - 3040}]
+lassign [dict get $devices(decap) plate] - - decap_right decap_top
+set decap_x [expr {$rail(VSS) - 742 - $decap_right}]
+set decap_y [expr {-$stage_middle + [dict get $stage bottom] - 400 - $decap_top}]
 place decap $decap_x $decap_y 0
 lassign [turn_rect 0 [dict get $devices(decap) top] $decap_x $decap_y] x1 y1 x2 y2
 rect metal4 $x1 $y1 $x2 $y2
