@@ -44,6 +44,9 @@ set copy_res_l 30
 set footer_w 4
 set header_w 8
 
+# Track pitches in internal units of 5 nm
+set track_pitch 300
+
 # Thermometer order of the 15 unit slots, from the centre outwards
 set slot_codes {14 12 10 8 6 4 2 0 1 3 5 7 9 11 13}
 
@@ -266,7 +269,7 @@ proc join_gates {gates} {
 
 # Device row. Each terminal rises on metal 3 to its net's metal 4 track above the row.
 # A spec holds {device gate source drain body}, and tracks are listed from the bottom up.
-proc build_row {cell specs tracks} {
+proc build_row {cell specs tracks {pitch 160} {ends {}}} {
     global devices
     load $cell
     set cursor 0
@@ -355,17 +358,29 @@ proc build_row {cell specs tracks} {
     set y [expr {$top + 200}]
     foreach net $tracks {
         dict set levels $net $y
-        hline metal4 $y 0 $width_end 34
-        incr y 160
+        incr y $pitch
     }
+    set span [dict create]
     foreach rise $rises {
         lassign $rise rx ry net
         set ty [dict get $levels $net]
         via2 $rx $ry h
         vline metal3 $rx $ry $ty 42
         via3 $rx $ty
+        dict lappend span $net $rx
     }
-    return [dict create tracks $levels left 0 right $width_end bottom $bottom top [expr {$y - 160 + 34}]]
+
+    # Run each track between its own risers and out to the sides it leaves by
+    foreach net $tracks {
+        set xs [lsort -integer [dict get $span $net]]
+        set x1 [expr {[lindex $xs 0] - 42}]
+        set x2 [expr {[lindex $xs end] + 42}]
+        set sides [expr {[dict exists $ends $net] ? [dict get $ends $net] : "left right"}]
+        if {"left" in $sides} { set x1 0 }
+        if {"right" in $sides} { set x2 $width_end }
+        hline metal4 [dict get $levels $net] $x1 $x2 34
+    }
+    return [dict create tracks $levels left 0 right $width_end bottom $bottom top [expr {$y - $pitch + 34}]]
 }
 
 # Switched unit
@@ -503,12 +518,11 @@ proc build_bank {} {
     # Run the node buses over the top plates and out past the first unit
     set start [expr {$unit_pitch / 2}]
     set end [expr {($last - 1) * $unit_pitch + $top_y2}]
-    set near [expr {$unit_cy + $top_x1}]
-    set far [expr {$unit_cy + $top_x2}]
-    rect metal4 [expr {$start - 50}] $near $end $far
-    rect metal4 [expr {$start - 50}] [expr {-$far}] $end [expr {-$near}]
-    vline metal4 $start $near [expr {$exit_y + 50}] 50
-    vline metal4 $start [expr {-$exit_y - 50}] [expr {-$near}] 50
+    set bus_y [expr {$unit_cy + ($top_x1 + $top_x2) / 2}]
+    hline metal4 $bus_y [expr {$start - 30}] $end 30
+    hline metal4 [expr {-$bus_y}] [expr {$start - 30}] $end 30
+    vline metal4 $start $bus_y [expr {$exit_y + 30}] 30
+    vline metal4 $start [expr {-$exit_y - 30}] [expr {-$bus_y}] 30
 
     # Run the supply and ground rails
     set right [expr {$last * $unit_pitch + $unit_pitch}]
@@ -532,7 +546,7 @@ build_bank
 set stage [build_row lo_core_stage [list \
     [list ring_pu IP VR OP VR] [list latch_pu ON VR OP VR] [list latch_pu OP VR ON VR] [list ring_pu IN VR ON VR] \
     [list ring_pd IP VSS OP VSS] [list latch_pd ON VSS OP VSS] [list latch_pd OP VSS ON VSS] [list ring_pd IN VSS ON VSS]] \
-    {VSS IP IN ON OP VR}]
+    {ON VSS IN OP VR IP} $track_pitch {IP left IN left OP {left right} ON {left right} VSS right VR right}]
 
 # Buffer input copy
 proc build_copy {} {
@@ -584,7 +598,7 @@ set copy [build_copy]
 set bias [build_row lo_core_bias [list \
     [list enable_n EN VSS ENB VSS] [list rail_off ENB VSS VR VSS] [list detect_n VR VSS HOLD VSS] [list hold HOLD VSS P1 VSS] \
     [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD]] \
-    {VSS VDD EN ENB VR HOLD P1}]
+    {VSS VDD EN ENB VR HOLD P1} $track_pitch {P1 left}]
 
 # Rail source
 set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR VBP}]
@@ -602,7 +616,7 @@ set stage_right [dict get $stage right]
 set stage_middle [expr {([dict get $stage bottom] + [dict get $stage top]) / 2}]
 set bank_x [expr {$stage_right + 1490}]
 set bank_pitch [expr {2 * $exit_y + 248}]
-set spine_pitch 160
+set spine_pitch 400
 
 # Place metal 3 lines, ring nodes and controls left of the stages and rails right of them
 set left_nets {P1 N1 P2 N2 P N EN ENB VDD VSS}
@@ -687,12 +701,13 @@ foreach k {0 1} nets {{P1 N1} {P2 N2}} {
         hline metal4 $y $copy_left $line($net) 34
         tap line $net $line($net) $y
     }
-    foreach x [list $copy_right $copy_left] net $nets rise {1100 1300} {
+    set stage_top [expr {$bank_y - $stage_middle + [dict get $stage top]}]
+    foreach x [list $copy_right $copy_left] net $nets rise {200 500} {
         lassign [dict get $copy port] px py
         set px [expr {$x + $px}]
-        set top [expr {$bank_y + $rise}]
-        vline metal4 $px [expr {$copy_y + $py - 20}] [expr {$top + 50}] 50
-        hline metal4 $top $px $line($net) 50
+        set top [expr {$stage_top + $rise}]
+        vline metal4 $px [expr {$copy_y + $py - 20}] [expr {$top + 30}] 30
+        hline metal4 $top $px $line($net) 30
         tap line $net $line($net) $top
     }
 }
