@@ -4,7 +4,7 @@
 set ring_nfet sky130_fd_pr__nfet_01v8
 set ring_pfet sky130_fd_pr__pfet_01v8
 set ring_l 0.15
-set finger_w 2.0
+set finger_w 4.0
 set drive_nw 8
 set drive_pw 16
 set latch_nw 2
@@ -580,14 +580,15 @@ proc build_copy {} {
     set left [expr {min(0, $left)}]
     set far [expr {max($right, $far)}]
 
-    # Place the coupling cap above the tracks
     set gate_y [dict get $levels gate]
+    # Place the coupling cap above the tracks at the right end, nearest the ring lines
     set cap_y [expr {$gate_y + 320 - [lindex [dict get $devices(copy_cap) cap] 1]}]
-    place copy_cap $middle $cap_y 0
+    set cap_x [expr {$right - [lindex [dict get $devices(copy_cap) plate] 2]}]
+    place copy_cap $cap_x $cap_y 0
     set info $devices(copy_cap)
-    lassign [turn_rect 0 [dict get $info tab] $middle $cap_y] tx1 ty1 tx2 ty2
+    lassign [turn_rect 0 [dict get $info tab] $cap_x $cap_y] tx1 ty1 tx2 ty2
     rect metal4 $tx1 [expr {$gate_y - 34}] $tx2 $ty2
-    lassign [turn_rect 0 [dict get $info top] $middle $cap_y] cx1 cy1 cx2 cy2
+    lassign [turn_rect 0 [dict get $info top] $cap_x $cap_y] cx1 cy1 cx2 cy2
     rect metal4 $cx1 $cy1 $cx2 $cy2
     return [dict create tracks $levels left $left right $far bottom [expr {$res_y - 220}] \
         top [expr {$cy2}] port [list [expr {($cx1 + $cx2) / 2}] $cy2]]
