@@ -4,12 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit signoff pending sim clean spread
+.PHONY: all main test unit layout signoff pending sim clean spread
 
 all: main
 
 # Whole chain at typical, printing its figures
-main:
+main: layout
 	signoff sim signoff/ringlo.toml chain --corner tt
 
 # Unit tests, then sign-off of every configuration
@@ -18,7 +18,11 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# Drawn core from its generator script
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  /usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
@@ -29,7 +33,7 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner: make sim BENCH=band CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim signoff/ringlo.toml $(BENCH) --corner $(CORNER)
 
 clean:
