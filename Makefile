@@ -18,9 +18,13 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn core from its generator script
+# Drawn core from its generator script, and its LVS reference
+# The reference is the core's schematic less its wire estimates, which are ideal capacitors that
+# the drawn core replaces.
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
+	mkdir -p build/layout
+	sed -e '/^cw/d' cells/lo_core.spice > build/layout/lo_core.lvs.spice
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \

@@ -9,6 +9,8 @@ xpda PA B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xpdb PB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the plates at VSS when on
 xpua PA B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, keeps the off switch reverse biased
 xpub PB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, keeps the off switch reverse biased
+cwa PA VSS 0.2f $ wire estimate
+cwb PB VSS 0.2f $ wire estimate
 .ends lo_core_unit
 
 * One delay stage with latch
@@ -21,6 +23,8 @@ xnlp OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xplp OP ON VR VR sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the drive, holds P and N apart
 xnln ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnlp
 xpln ON OP VR VR sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xplp
+cwp OP VSS 4f $ wire estimate
+cwn ON VSS 4f $ wire estimate
 .ends lo_core_stage
 
 * Input load copy of the buffer front end
@@ -33,6 +37,10 @@ xen foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xenh head ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same enable header as the buffer
 xn2 VSS first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate load of the second inverter
 xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gate load of the second inverter
+cwg gate VSS 1f $ wire estimate
+cwf first VSS 1f $ wire estimate
+cwt foot VSS 1f $ wire estimate
+cwh head VSS 1f $ wire estimate
 .ends lo_core_dummy
 
 * Core: current source, ring, banks
@@ -41,6 +49,7 @@ xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=
 * Ring supply
 xsrc VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116 $ 1.6 mA at tt with VBP near 0.45 V, 0.9 pF on VBP
 xdec VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, rail ripple below 50 mV
+cwr VR VSS 10f $ wire estimate
 
 * Enable hold
 xeni ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter, no speed needed
@@ -53,6 +62,7 @@ xvroff VR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdetn HOLD VR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trips near 0.6 V of rail
 xdetp HOLD VR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA with the pfet half on
 xhold P1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the stage-1 pfet below 0.6 V of rail
+cwh HOLD VSS 1f $ wire estimate
 
 * Three inverting stages
 x1 P N P1 N1 VR VSS lo_core_stage
