@@ -24,8 +24,9 @@ xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
-.save v(ck)
-.tran 5p 24.5n
+* The internal step is held to 20 ps, a hundredth of the shortest period, to save time.
+.save v(ck) v(vr) @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id]
+.tran 5p 24.5n 0 10p
 
 .control
 set noaskquit
@@ -49,6 +50,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   echo "point $code 0.5 $&ta $&tb 12e-9"
   echo "point $code 0.9 $&tc $&td 18e-9"
   echo "point $code 1.3 $&te $&tf 24.5e-9"
+
+  * Ring current and rail at mid tune
+  let iring = -1
+  let vrail = -1
+  meas tran iring avg @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id] from=13n to=18n
+  meas tran vrail avg v(vr) from=13n to=18n
+  echo "rail $code 0.9 $&iring $&vrail"
   destroy all
 end
 rusage time

@@ -13,6 +13,8 @@ PERIODS = 3
 CENTRE_GHZ = 1.80
 
 _POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+_RAIL = re.compile(r"^rail\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+RAIL_CODES = (0, 15)
 
 
 def read_points(text):
@@ -36,6 +38,28 @@ def read_points(text):
     if missing:
         raise MeasureError(f"{len(missing)} of {CODES * len(TUNE_POINTS)} band points missing, first {missing[0]}")
     return np.array([[table[(code, tune)] for tune in TUNE_POINTS] for code in range(CODES)])
+
+
+def read_rails(text):
+    """Ring current in mA and rail in V at codes 0 and 15, from 'rail code vt current rail' lines."""
+    rails = {}
+    for line in text.splitlines():
+        if not line.startswith("rail"):
+            continue
+        match = _RAIL.match(line.strip())
+        if not match:
+            raise MeasureError(f"garbled rail line: {line.strip()!r}")
+        try:
+            code, current, rail = int(match[1]), float(match[3]), float(match[4])
+        except ValueError as error:
+            raise MeasureError(f"garbled rail line: {line.strip()!r}") from error
+        if current <= 0 or rail <= 0:
+            raise MeasureError(f"code {code}: the ring current or rail measure failed")
+        rails[code] = (1e3 * current, rail)
+    missing = [code for code in RAIL_CODES if code not in rails]
+    if missing:
+        raise MeasureError(f"no rail line for code {missing[0]}")
+    return rails
 
 
 def coverage(freq, centre=CENTRE_GHZ):
@@ -96,6 +120,7 @@ def figures(freq):
         "span0_pct": 100 * (freq[0, -1] / freq[0, 0] - 1),
         "span15_pct": 100 * (freq[-1, -1] / freq[-1, 0] - 1),
         "r0": freq[0, 1] / freq[1, 1],
+        "band_ratio": freq[0, 1] / freq[-1, 1],
     })
     return values
 
@@ -108,8 +133,12 @@ def main(argv=None):
         return 2
     try:
         with open(argv[0], encoding="utf-8", errors="replace") as handle:
-            freq = read_points(handle.read())
+            text = handle.read()
+        freq = read_points(text)
         values = figures(freq)
+        rails = read_rails(text)
+        for code in RAIL_CODES:
+            values[f"i{code}_ma"], values[f"vr{code}_v"] = rails[code]
     except (OSError, MeasureError) as error:
         print(f"error: band: {error}", file=sys.stderr)
         return 1

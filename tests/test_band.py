@@ -11,8 +11,8 @@ def plan(top=2.6, ratio=1.04, span=0.08):
     return np.outer(centre, [1 - span / 2, 1.0, 1 + span / 2])
 
 
-def log_text(freq, periods=3):
-    lines = []
+def log_text(freq, periods=3, rails=((0, 1.9e-3, 1.40), (15, 1.8e-3, 1.38))):
+    lines = [f"rail {code} 0.9 {current:.6g} {rail:.6g}" for code, current, rail in rails]
     for code, row in enumerate(freq):
         for tune, f in zip(band.TUNE_POINTS, row):
             first = 7e-9
@@ -124,3 +124,38 @@ def test_uncovered_centre_leaves_out_only_the_coverage(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "cover_lo_ghz =" not in out and "cover_hi_ghz =" not in out
     assert "kvco_max_mhz_v =" in out and "no band holds" in out
+
+
+def test_rails_read_in_milliamps():
+    rails = band.read_rails(log_text(plan(), rails=((0, 2.0e-3, 1.4), (15, 1.0e-3, 1.3))))
+    assert rails[0] == pytest.approx((2.0, 1.4))
+    assert rails[15] == pytest.approx((1.0, 1.3))
+
+
+def test_missing_rail_fails():
+    with pytest.raises(MeasureError):
+        band.read_rails(log_text(plan(), rails=((0, 2.0e-3, 1.4),)))
+
+
+def test_failed_rail_measure_fails():
+    with pytest.raises(MeasureError):
+        band.read_rails(log_text(plan(), rails=((0, -1, 1.4), (15, 1.0e-3, 1.3))))
+
+
+def test_garbled_rail_fails():
+    with pytest.raises(MeasureError):
+        band.read_rails("rail 0 0.9 1.9e-3\nrail 15 0.9 1.8e-3 1.38")
+
+
+def test_band_ratio_of_a_known_plan():
+    figures = band.figures(plan(ratio=1.04))
+    assert figures["band_ratio"] == pytest.approx(1.04 ** 15)
+    assert figures["r0"] == pytest.approx(1.04)
+
+
+def test_main_prints_rails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(plan(), rails=((0, 2.0e-3, 1.4), (15, 1.0e-3, 1.3))))
+    assert band.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "i0_ma = 2\n" in out and "vr15_v = 1.3\n" in out
