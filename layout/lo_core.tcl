@@ -383,171 +383,351 @@ proc build_row {cell specs tracks {pitch 160} {ends {}}} {
     return [dict create tracks $levels left 0 right $width_end bottom $bottom top [expr {$y - $pitch + 34}]]
 }
 
-# Switched unit
 
-set unit_nx -240
-set unit_px 260
-set unit_dy 480
+# Placement helpers
+proc put {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent $x $y
+}
+proc track {row net} { return [dict get $row tracks $net] }
+proc even {value} { return [expr {2 * (($value + 1) / 2)}] }
 
-# Set the unit's rows and pitch from its cap, turned a quarter so that the bottom plate's tab
-# points away from the devices. Caps keep 1.34 um from unrelated metal 3 (capm.11).
+# Switched units
+
+# Set the bank grid from the unit cap. Caps keep 1.34 um from unrelated metal 3 (capm.11), and
+# the bottom plate is reached through a via 2 in the plate's margin beside the tab.
 lassign [dict get $devices(unit_cap) cap] cap_x1 cap_y1 cap_x2 cap_y2
 lassign [dict get $devices(unit_cap) plate] plate_x1 plate_y1 plate_x2 plate_y2
 lassign [dict get $devices(unit_cap) top] top_x1 top_y1 top_x2 top_y2
-set unit_cy [expr {$unit_dy + [lindex [dict get $devices(pull_up) well] 3] + 18 - $cap_x1}]
-set dummy_cy [expr {$unit_cy + $plate_x2 + 268 - $cap_x1}]
-set unit_pitch [expr {max(1040, 2 * ($cap_y2 + 302))}]
-
-# Place a unit cap with both plates shorted, which loads nothing in the netlist
-proc dummy_cap {x y orient} {
-    global devices
-    place unit_cap $x $y $orient
-    set info $devices(unit_cap)
-    set top [turn_rect $orient [dict get $info top] $x $y]
-    set tab [turn_rect $orient [dict get $info tab] $x $y]
-    lassign [bbox [list $top $tab]] x1 y1 x2 y2
-    rect metal4 [lindex $top 0] $y1 [lindex $top 2] $y2
+lassign [dict get $devices(unit_cap) tab] tab_x1 tab_y1 tab_x2 tab_y2
+set plate_via [expr {$cap_x2 + 80}]
+set column_pitch [even [expr {$plate_x2 + 268 - $cap_x1}]]
+set tallest 0
+foreach name {switch pull_down pull_up} {
+    lassign [dict get $devices($name) well] - wy1 - wy2
+    set tallest [expr {max($tallest, $wy2 - $wy1)}]
 }
+set row_pitch [even [expr {max($plate_y2 + 268 - $cap_y1, $tallest + 50)}]]
 
-proc build_unit {} {
-    global unit_pitch unit_nx unit_px unit_dy unit_cy plate_x2 plate_y2 devices
-    load lo_core_unit
-    set band_x [expr {-$unit_pitch / 2}]
-
-    # Place the switch across the middle, pull-downs and pull-ups above and below it
-    place switch $unit_nx 0 270
-    place pull_down $unit_nx $unit_dy 0
-    place pull_up $unit_px $unit_dy 0
-    place pull_down $unit_nx [expr {-$unit_dy}] 180
-    place pull_up $unit_px [expr {-$unit_dy}] 180
-    place unit_cap 0 $unit_cy 270
-    place unit_cap 0 [expr {-$unit_cy}] 90
-
-    foreach side {1 -1} {
-        set down [terminals pull_down $unit_nx [expr {$side * $unit_dy}]]
-        set up [terminals pull_up $unit_px [expr {$side * $unit_dy}]]
-        set n_strip [lindex [dict get $down strips] 0]
-        set n_other [lindex [dict get $down strips] 1]
-        set p_strip [lindex [dict get $up strips] 0]
-        set p_other [lindex [dict get $up strips] 1]
-        set n_y [dict get $down centre]
-        set p_y [dict get $up centre]
-        set n_guard [expr {$unit_nx + 158}]
-        set p_guard [expr {$unit_px + 193}]
-        set n_gate [expr {[lindex [dict get $down gates] 0 1] + 17}]
-        set p_gate [expr {[lindex [dict get $up gates] 0 1] + 17}]
-        if {$side < 0} {
-            # Mirror the terminals of the devices turned half a turn
-            set n_y [expr {-$unit_dy - ($n_y + $unit_dy)}]
-            set p_y [expr {-$unit_dy - ($p_y + $unit_dy)}]
-            set n_gate [expr {-$unit_dy - ($n_gate + $unit_dy)}]
-            set p_gate [expr {-$unit_dy - ($p_gate + $unit_dy)}]
-            set n_strip [expr {2 * $unit_nx - $n_strip}]
-            set n_other [expr {2 * $unit_nx - $n_other}]
-            set p_strip [expr {2 * $unit_px - $p_strip}]
-            set p_other [expr {2 * $unit_px - $p_other}]
-            lassign [list $n_strip $n_other] n_other n_strip
-            lassign [list $p_strip $p_other] p_other p_strip
-        }
-
-        # Join the plate node to the cap's bottom plate
-        set node_y [expr {($n_y + $p_y) / 2}]
-        via1 $n_strip $n_y v h
-        via1 $p_strip $p_y v h
-        rect metal2 [expr {$n_strip - 26}] [expr {min($n_y, $p_y) - 26}] [expr {$p_strip + 26}] [expr {max($n_y, $p_y) + 26}]
-        via1 -200 [expr {$side * 44}] h h
-        vline metal2 -200 [expr {$side * 18}] $n_y 26
-        via2 0 $node_y h
-        rect metal3 [expr {-$plate_y2}] [expr {$node_y - $side * 38}] $plate_y2 [expr {$side * ($unit_cy - $plate_x2)}]
-
-        # Tie sources to guard rings
-        hline metal1 $n_y $n_other $n_guard 23
-        hline metal1 $p_y $p_other $p_guard 23
-
-        # Take the gates to the band line
-        set gate_y [expr {($n_gate + $p_gate) / 2}]
-        via1 $unit_nx $n_gate h h
-        via1 $unit_px $p_gate h h
-        rect metal2 $band_x [expr {min($n_gate, $p_gate) - 26}] [expr {$unit_px + 36}] [expr {max($n_gate, $p_gate) + 26}]
-        via2 $band_x $gate_y h
-    }
-    via1 [expr {$unit_nx - 124}] 0 v h
-    hline metal2 0 $band_x [expr {$unit_nx - 124}] 26
-    via2 $band_x 0 h
-
-    # Ground the nfet guard rings
-    vline metal1 [expr {$unit_nx - 158}] 135 [expr {$unit_dy - 107}] 23
-    vline metal1 [expr {$unit_nx - 158}] [expr {-$unit_dy + 107}] -135 23
-    hline metal1 300 [expr {$unit_nx - 158}] -340 23
-    via1 -340 300 h h
-    via2 -340 300 h
-    via3 -340 300
-    rect metal3 -390 250 -290 350
-
-    # Tie the wells to the supply
-    vline metal1 [expr {$unit_px - 193}] [expr {-$unit_dy}] $unit_dy 23
-    via1 [expr {$unit_px - 193}] 0 v h
-    via2 [expr {$unit_px - 193}] 0 h
-    via3 [expr {$unit_px - 193}] 0
-    rect metal3 [expr {$unit_px - 243}] -50 [expr {$unit_px - 143}] 50
-}
-build_unit
-
-# Bank of 15 units, common-centroid about its middle, in a ring of dummy caps
-set bank_columns 17
-set bank_half [expr {$dummy_cy + $plate_x2}]
-set exit_y [expr {$bank_half + 120}]
+# Place the unit devices in one row between its two caps
+proc well_of {name} { return [dict get $::devices($name) well] }
+set unit_x(pull_up_a) [expr {$plate_x2 + 40 - [lindex [well_of pull_up] 0]}]
+set unit_x(pull_down_a) [expr {$unit_x(pull_up_a) + [lindex [well_of pull_up] 2] + 100 - [lindex [well_of pull_down] 0]}]
+set unit_x(switch) [expr {$unit_x(pull_down_a) + [lindex [well_of pull_down] 2] + 70 - [lindex [well_of switch] 0]}]
+set unit_x(pull_down_b) [expr {2 * $unit_x(switch) - $unit_x(pull_down_a)}]
+set unit_x(pull_up_b) [expr {2 * $unit_x(switch) - $unit_x(pull_up_a)}]
+set n_column [expr {2 * $unit_x(switch)}]
+set band_pitch 140
+set band_floor -1300
 
 proc build_bank {} {
-    global unit_pitch unit_cy dummy_cy bank_columns exit_y top_x1 top_x2 top_y2
+    global devices unit_x n_column column_pitch row_pitch slot_codes band_pitch plate_via band_floor
+    global cap_x1 cap_x2 cap_y1 cap_y2 plate_x1 plate_x2 plate_y1 plate_y2 top_x1 top_x2 top_y1 top_y2 tab_x2 tab_y2
     load lo_core_bank
-    set last [expr {$bank_columns - 1}]
-    for {set column 0} {$column < $bank_columns} {incr column} {
-        set x [expr {$column * $unit_pitch}]
-        dummy_cap $x $dummy_cy 270
-        dummy_cap $x [expr {-$dummy_cy}] 90
-        if {$column == 0 || $column == $last} {
-            dummy_cap $x $unit_cy 270
-            dummy_cap $x [expr {-$unit_cy}] 90
-        } else {
-            box values 0 0 0 0
-            getcell lo_core_unit child 0 0 parent $x 0
+    set middle $unit_x(switch)
+    set rows [llength $slot_codes]
+    set last [expr {$rows - 1}]
+    set left [expr {-$column_pitch}]
+    set right [expr {$n_column + $column_pitch}]
+    set band_first [expr {$middle - ($rows - 1) * $band_pitch / 2}]
+
+    # Draw the unit rows
+    foreach code $slot_codes row [lsearch -all $slot_codes *] {
+        set y [expr {$row * $row_pitch}]
+        place unit_cap 0 $y 0
+        place unit_cap $n_column $y 180
+        foreach name {pull_up_a pull_down_a pull_down_b pull_up_b} {
+            place [regsub {_[ab]$} $name {}] $unit_x($name) $y
         }
+        place switch $unit_x(switch) $y
+
+        set t(pua) [terminals pull_up $unit_x(pull_up_a) $y]
+        set t(pda) [terminals pull_down $unit_x(pull_down_a) $y]
+        set t(sw) [terminals switch $unit_x(switch) $y]
+        set t(pdb) [terminals pull_down $unit_x(pull_down_b) $y]
+        set t(pub) [terminals pull_up $unit_x(pull_up_b) $y]
+        set node_y [expr {[dict get $t(pda) centre] - 3}]
+
+        # Join the plate nodes to the bottom plates
+        set pa [list [lindex [dict get $t(pua) strips] 1] [lindex [dict get $t(pda) strips] 0] [lindex [dict get $t(sw) strips] 0]]
+        set pb [list [lindex [dict get $t(sw) strips] 1] [lindex [dict get $t(pdb) strips] 1] [lindex [dict get $t(pub) strips] 0]]
+        foreach x [concat $pa $pb] { via1 $x $node_y v v }
+        hline metal2 $node_y $plate_via [expr {[lindex $pa end] + 26}] 26
+        hline metal2 $node_y [expr {[lindex $pb 0] - 26}] [expr {$n_column - $plate_via}] 26
+        via2 $plate_via $node_y h
+        via2 [expr {$n_column - $plate_via}] $node_y h
+
+        # Tie sources to their guard rings
+        hline metal1 $node_y [dict get $t(pua) guard] [lindex [dict get $t(pua) strips] 0] 23
+        hline metal1 $node_y [lindex [dict get $t(pda) strips] 1] [expr {2 * $unit_x(pull_down_a) - [dict get $t(pda) guard]}] 23
+        hline metal1 $node_y [dict get $t(pdb) guard] [lindex [dict get $t(pdb) strips] 0] 23
+        hline metal1 $node_y [lindex [dict get $t(pub) strips] 1] [expr {2 * $unit_x(pull_up_b) - [dict get $t(pub) guard]}] 23
+
+        # Join the gates and drop the band line onto them
+        set gate_ys {}
+        foreach key {pua pda sw pdb pub} {
+            lassign [lindex [dict get $t($key) gates] 0] gx1 gy1 gx2 gy2
+            via1 [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}] h h
+            lappend gate_ys [expr {($gy1 + $gy2) / 2}]
+        }
+        set gate_low [expr {[tcl::mathfunc::min {*}$gate_ys] - 26}]
+        set gate_high [expr {[tcl::mathfunc::max {*}$gate_ys] + 26}]
+        rect metal2 [expr {$unit_x(pull_up_a) - 36}] $gate_low [expr {$unit_x(pull_up_b) + 36}] $gate_high
+        set band_x [expr {$band_first + $code * $band_pitch}]
+        set band_y [expr {($gate_low + $gate_high) / 2}]
+        via2 $band_x $band_y h
+        vline metal3 $band_x [expr {$band_floor - $code * $band_pitch - 42}] [expr {$band_y + 38}] 30
+        via3 $band_x [expr {$band_floor - $code * $band_pitch}]
     }
 
-    # Run the node buses over the top plates and out past the first unit
-    set start [expr {$unit_pitch / 2}]
-    set end [expr {($last - 1) * $unit_pitch + $top_y2}]
-    set bus_y [expr {$unit_cy + ($top_x1 + $top_x2) / 2}]
-    hline metal4 $bus_y [expr {$start - 30}] $end 30
-    hline metal4 [expr {-$bus_y}] [expr {$start - 30}] $end 30
-    vline metal4 $start $bus_y [expr {$exit_y + 30}] 30
-    vline metal4 $start [expr {-$exit_y - 30}] [expr {-$bus_y}] 30
+    # Run supply rails up the guard rings and wells
+    set bottom [expr {-$row_pitch / 2}]
+    set top [expr {$last * $row_pitch + $row_pitch / 2 - 60}]
+    foreach name {pull_down_a switch pull_down_b} {
+        set guard [expr {[dict get $devices([regsub {_[ab]$} $name {}]) guard_x]}]
+        foreach x [list [expr {$unit_x($name) + $guard}] [expr {$unit_x($name) - $guard}]] {
+            vline metal1 $x [expr {$bottom - 150}] $top 23
+        }
+    }
+    set vss_y [expr {$bottom - 130}]
+    hline metal1 $vss_y [expr {$unit_x(pull_down_a) + [dict get $devices(pull_down) guard_x] - 23}] \
+        [expr {$unit_x(pull_down_b) - [dict get $devices(pull_down) guard_x] + 23}] 23
+    via1 $middle $vss_y h v
+    set floor [expr {$band_floor - $rows * $band_pitch - 100}]
+    vline metal2 $middle $floor $vss_y 26
+    lassign [well_of pull_up] wx1 wy1 wx2 wy2
+    set vdd_y [expr {$bottom - 260}]
+    foreach name {pull_up_a pull_up_b} side {1 -1} {
+        set x0 $unit_x($name)
+        rect nwell [expr {$x0 + $wx1}] $wy1 [expr {$x0 + $wx2}] [expr {$last * $row_pitch + $wy2}]
+        set guard [dict get $devices(pull_up) guard_x]
+        foreach x [list [expr {$x0 + $guard}] [expr {$x0 - $guard}]] {
+            vline metal1 $x [expr {$vdd_y - 23}] $top 23
+        }
+        hline metal1 $vdd_y [expr {$x0 + $guard - 23}] [expr {$x0 - $guard + 23}] 23
+        set plate [expr {$side > 0 ? $plate_via : $n_column - $plate_via}]
+        set near [expr {$x0 + $side * $guard}]
+        via1 $near $vdd_y h h
+        hline metal2 $vdd_y $plate $near 26
+        via2 $plate $vdd_y h
+    }
 
-    # Run the supply and ground rails
-    set right [expr {$last * $unit_pitch + $unit_pitch}]
-    hline metal4 0 -110 $right 40
-    hline metal4 300 [expr {$unit_pitch - 390}] $right 40
+    # Ring the units with dummy caps held on the supply
+    set low -1
+    set high $rows
+    for {set row $low} {$row <= $high} {incr row} {
+        set y [expr {$row * $row_pitch}]
+        place unit_cap $left $y 0
+        place unit_cap $right $y 180
+        if {$row == $low || $row == $high} {
+            place unit_cap 0 $y 0
+            place unit_cap $n_column $y 180
+        }
+    }
+    set y_low [expr {$low * $row_pitch}]
+    set y_high [expr {$high * $row_pitch}]
+    rect metal4 [expr {$left + $top_x1}] [expr {$y_low - $tab_y2}] [expr {$left + $tab_x2 + 16}] [expr {$y_high + $tab_y2}]
+    rect metal4 [expr {$right - $tab_x2 - 16}] [expr {$y_low - $tab_y2}] [expr {$right - $top_x1}] [expr {$y_high + $tab_y2}]
+    hline metal4 $y_low [expr {$left + $top_x1}] [expr {$right - $top_x1}] $tab_y2
+    hline metal4 $y_high [expr {$left + $top_x1}] [expr {$tab_x2 + 16}] $tab_y2
+    hline metal4 $y_high [expr {$n_column - $tab_x2 - 16}] [expr {$right - $top_x1}] $tab_y2
 
-    # Hold the dummy caps on the supply so that no plate floats
-    hline metal4 $dummy_cy [expr {$unit_pitch - 110}] $right 100
-    hline metal4 [expr {-$dummy_cy}] [expr {$unit_pitch - 110}] $right 100
-    set reach [expr {$dummy_cy + $top_x1}]
-    rect metal4 [expr {-$top_y2}] 0 $top_y2 $reach
-    rect metal4 [expr {-$top_y2}] [expr {-$reach}] $top_y2 0
-    set x [expr {$last * $unit_pitch}]
-    rect metal4 [expr {$x - $top_y2}] $unit_cy [expr {$x + $top_y2}] $reach
-    rect metal4 [expr {$x - $top_y2}] [expr {-$reach}] [expr {$x + $top_y2}] [expr {-$unit_cy}]
+    # Run the node buses over the top plates and out between the last row and the dummies
+    set bus_x [expr {($top_x1 + $top_x2) / 2}]
+    set exit_y [expr {$last * $row_pitch + $row_pitch / 2}]
+    set exit_p [expr {$middle - 400}]
+    set exit_n [expr {$middle + 400}]
+    vline metal4 $bus_x [expr {$top_y1}] [expr {$exit_y + 30}] 30
+    hline metal4 $exit_y $bus_x $exit_p 30
+    vline metal4 $exit_p [expr {$exit_y - 30}] [expr {$y_high + $row_pitch}] 30
+    vline metal4 [expr {$n_column - $bus_x}] [expr {$top_y1}] [expr {$exit_y + 30}] 30
+    hline metal4 $exit_y $exit_n [expr {$n_column - $bus_x}] 30
+    vline metal4 $exit_n [expr {$exit_y - 30}] [expr {$y_high + $row_pitch}] 30
+
+    return [dict create left [expr {$left + $plate_x1}] right [expr {$right + $plate_x2}] \
+        bottom [expr {$y_low + $plate_y1}] top [expr {$y_high + $row_pitch}] \
+        exit_p $exit_p exit_n $exit_n vdd_y $y_low vss_x $middle vss_y $floor band_first $band_first]
 }
-puts "drawing the banks: unit pitch $unit_pitch, cap rows at $unit_cy and $dummy_cy, bank pitch [expr {2 * $exit_y + 248}]"
-build_bank
+puts "drawing the bank: rows $row_pitch apart, caps $column_pitch apart"
+set bank [build_bank]
 
 # Ring stage
-set stage [build_row lo_core_stage [list \
-    [list ring_pu IP VR OP VR] [list latch_pu ON VR OP VR] [list latch_pu OP VR ON VR] [list ring_pu IN VR ON VR] \
-    [list ring_pd IP VSS OP VSS] [list latch_pd ON VSS OP VSS] [list latch_pd OP VSS ON VSS] [list ring_pd IN VSS ON VSS]] \
-    {ON VSS IN OP VR IP} $track_pitch {IP left IN left OP {left right} ON {left right} VSS right VR right}]
 
+# Columns of one pfet over one nfet. A column holds {pfet nfet gate drain gate_line drain_line}.
+# The outputs join above the pfets (OP) and below the nfets (ON) on metal 2.
+set stage_columns {
+    {ring_pu ring_pd IP OP 0 1}
+    {latch_pu latch_pd OP ON 1 2}
+    {latch_pu latch_pd ON OP 2 3}
+    {ring_pu ring_pd IN ON 5 4}
+}
+set stage_lines {IP OP ON OP ON IN}
+
+proc build_stage {} {
+    global devices stage_columns stage_lines
+    load lo_core_stage
+
+    # Size the columns and the gaps that carry the metal 3 lines
+    set p_bottom 0
+    set p_top 0
+    set n_top 0
+    foreach column $stage_columns {
+        lassign $column pname nname
+        set p_height [expr {[lindex [well_of $pname] 3] - [lindex [well_of $pname] 1]}]
+        set p_top [expr {max($p_top, $p_height)}]
+        set n_height [expr {[lindex [well_of $nname] 3] - [lindex [well_of $nname] 1]}]
+        set n_top [expr {max($n_top, $n_height)}]
+    }
+    set n_bottom [expr {-$n_top - 120}]
+    set n_top -120
+    set p_bottom 0
+    set gap 320
+    set cursor 0
+    set line_x {}
+    lappend line_x [expr {$gap / 2}]
+    set cursor $gap
+    set xs {}
+    foreach column $stage_columns index {0 1 2 3} {
+        lassign $column pname nname
+        set half [expr {max([lindex [well_of $pname] 2], [lindex [well_of $nname] 2])}]
+        lappend xs [expr {$cursor + $half}]
+        set cursor [expr {$cursor + 2 * $half}]
+        if {$index == 2} {
+            lappend line_x [expr {$cursor + 160}] [expr {$cursor + 320}]
+            set cursor [expr {$cursor + 480}]
+        } else {
+            lappend line_x [expr {$cursor + $gap / 2}]
+            set cursor [expr {$cursor + $gap}]
+        }
+    }
+    set width $cursor
+
+    # Place the devices, pfets bottom-aligned on their strap and nfets below
+    set spans [dict create]
+    set well_left 1e9
+    set well_right -1e9
+    set well_top -1e9
+    foreach column $stage_columns x $xs {
+        lassign $column pname nname gate drain gate_line drain_line
+        foreach name [list $pname $nname] row {p n} {
+            lassign [well_of $name] wx1 wy1 wx2 wy2
+            set y [expr {$row eq "p" ? $p_bottom - $wy1 : $n_bottom - $wy1}]
+            place $name $x $y
+            if {$row eq "p"} {
+                set well_left [expr {min($well_left, $x + $wx1)}]
+                set well_right [expr {max($well_right, $x + $wx2)}]
+                set well_top [expr {max($well_top, $y + $wy2)}]
+            }
+            set t [terminals $name $x $y]
+            set strips [dict get $t strips]
+            set centre [dict get $t centre]
+            set height [dict get $t width]
+            if {[llength $strips] == 2} {
+                set ys $centre
+                set yd $centre
+            } else {
+                set ys [expr {$centre - $height / 4}]
+                set yd [expr {$centre + $height / 4}]
+            }
+
+            # Tie the sources to both guard rings
+            set guard [dict get $t guard]
+            set far [expr {2 * $x - $guard}]
+            set sources {}
+            set drain_xs {}
+            foreach sx $strips index [lsearch -all $strips *] {
+                if {$index % 2 == 0} {
+                    via1 $sx $ys v [expr {[llength $strips] == 2 ? "v" : "h"}]
+                    lappend sources $sx
+                } else {
+                    via1 $sx $yd v [expr {[llength $strips] == 2 ? "v" : "h"}]
+                    lappend drain_xs $sx
+                }
+            }
+            via1 $guard $ys v h
+            if {[llength $strips] > 2} {
+                via1 $far $ys v h
+                hline metal2 $ys $guard $far 26
+            } else {
+                hline metal2 $ys $guard [expr {[lindex $sources 0] + 26}] 26
+            }
+
+            # Take the drains and the gate to their lines
+            set dx [lindex $line_x $drain_line]
+            if {$dx > $x} {
+                hline metal2 $yd [expr {[lindex $drain_xs 0] - 26}] [expr {$dx + 38}] 26
+            } else {
+                hline metal2 $yd [expr {$dx - 38}] [expr {[lindex $drain_xs end] + 26}] 26
+            }
+            via2 $dx $yd h
+            dict lappend spans $drain_line $yd
+            set gates [dict get $t gates]
+            join_gates $gates
+            lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+            set gy [expr {($gy1 + $gy2) / 2}]
+            set lx [lindex $line_x $gate_line]
+            if {$lx > $x} {
+                lassign [lindex $gates end] gx1 gy1 gx2 gy2
+            }
+            set gx [expr {($gx1 + $gx2) / 2}]
+            via1 $gx $gy h h
+            set lx [lindex $line_x $gate_line]
+            if {$lx < $gx} {
+                hline metal2 $gy [expr {$lx - 38}] [expr {$gx + 26}] 26
+            } else {
+                hline metal2 $gy [expr {$gx - 26}] [expr {$lx + 38}] 26
+            }
+            via2 $lx $gy h
+            dict lappend spans $gate_line $gy
+        }
+    }
+    rect nwell $well_left $p_bottom $well_right $well_top
+
+    # Run the supply straps along the bottom guard rings
+    set vr_y [expr {$p_bottom + 71}]
+    set vss_y [expr {$n_bottom + 71}]
+    hline metal1 $vr_y 0 $width 23
+    hline metal1 $vss_y 0 $width 23
+
+    # Join the output lines across the stage
+    set op_y [expr {$well_top + 120}]
+    set on_y [expr {$n_bottom - 120}]
+    hline metal2 $op_y [expr {[lindex $line_x 1] - 38}] [expr {[lindex $line_x 3] + 38}] 26
+    via2 [lindex $line_x 1] $op_y h
+    via2 [lindex $line_x 3] $op_y h
+    dict lappend spans 1 $op_y
+    dict lappend spans 3 $op_y
+    hline metal2 $on_y [expr {[lindex $line_x 2] - 38}] [expr {[lindex $line_x 4] + 38}] 26
+    via2 [lindex $line_x 2] $on_y h
+    via2 [lindex $line_x 4] $on_y h
+    dict lappend spans 2 $on_y
+    dict lappend spans 4 $on_y
+
+    # Draw the lines, the inputs and outputs reaching out of the top, the bank taps out of the bottom
+    set top [expr {$op_y + 200}]
+    set bottom [expr {$on_y - 200}]
+    dict lappend spans 0 $top
+    dict lappend spans 5 $top
+    dict lappend spans 1 $top
+    dict lappend spans 2 $top
+    dict lappend spans 3 $bottom
+    dict lappend spans 4 $bottom
+    foreach index {0 1 2 3 4 5} {
+        set ys [lsort -integer [dict get $spans $index]]
+        vline metal3 [lindex $line_x $index] [expr {[lindex $ys 0] - 38}] [expr {[lindex $ys end] + 38}] 30
+    }
+    set ports [dict create]
+    foreach net $stage_lines index {0 1 2 3 4 5} {
+        if {$index == 3 || $index == 4} {
+            dict set ports bank_$net [list [lindex $line_x $index] $bottom]
+        } else {
+            dict set ports $net [list [lindex $line_x $index] $top]
+        }
+    }
+    return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports]
+}
+set stage [build_stage]
+puts "stage: [dict get $stage width] wide, [expr {[dict get $stage top] - [dict get $stage bottom]}] tall"
 # Buffer input copy
 proc build_copy {} {
     global devices
@@ -597,9 +777,9 @@ set copy [build_copy]
 
 # Enable, rail pull-down and hold
 set bias [build_row lo_core_bias [list \
-    [list enable_n EN VSS ENB VSS] [list rail_off ENB VSS VR VSS] [list detect_n VR VSS HOLD VSS] [list hold HOLD VSS P1 VSS] \
-    [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD]] \
-    {VSS VDD EN ENB VR HOLD P1} $track_pitch {P1 left}]
+    [list enable_n EN VSS ENB VSS] [list rail_off ENB VSS VR VSS] [list detect_n VR VSS HOLD VSS] \
+    [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD] [list hold HOLD VSS P1 VSS]] \
+    {VSS VDD EN ENB VR HOLD P1} $track_pitch {P1 right}]
 
 # Rail source
 set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR VBP}]
@@ -607,177 +787,221 @@ set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR
 # Core
 puts "assembling lo_core"
 load lo_core
-proc put {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
-}
-proc track {row net} { return [dict get $row tracks $net] }
 
-set stage_right [dict get $stage right]
-set stage_middle [expr {([dict get $stage bottom] + [dict get $stage top]) / 2}]
-set bank_x [expr {$stage_right + 1490}]
-set bank_pitch [expr {2 * $exit_y + 248}]
-set spine_pitch 400
-
-# Place metal 3 lines, ring nodes and controls left of the stages and rails right of them
-set left_nets {P1 N1 P2 N2 P N EN ENB VDD VSS}
-foreach net $left_nets index [lsearch -all $left_nets *] {
-    set line($net) [expr {-200 - $index * $spine_pitch}]
+# Place the banks side by side and the stages above them, drawn in towards the middle
+set bank_width [expr {[dict get $bank right] - [dict get $bank left]}]
+set bank_pitch [expr {$bank_width + 400}]
+set stage_width [dict get $stage width]
+set stage_pitch [expr {$stage_width + 400}]
+set stage_bottom [expr {[dict get $bank top] + 1400}]
+set stage_y [expr {$stage_bottom - [dict get $stage bottom]}]
+set stage_nets {{P N P1 N1} {P1 N1 P2 N2} {P2 N2 P N}}
+lassign [dict get $stage ports bank_OP] tap_p -
+lassign [dict get $stage ports bank_ON] tap_n -
+set middle [expr {$bank_pitch + $unit_x(switch)}]
+for {set k 0} {$k < 3} {incr k} {
+    set bank_x($k) [expr {$k * $bank_pitch}]
+    put lo_core_bank $bank_x($k) 0
+    set stage_x($k) [expr {$middle + ($k - 1) * $stage_pitch - ($tap_p + $tap_n) / 2}]
+    put lo_core_stage $stage_x($k) $stage_y
 }
-set rail(VSS) [expr {$stage_right + 200}]
-set rail(VR) [expr {$stage_right + 360}]
-set jog(N) [expr {$stage_right + 560}]
-set jog(P) [expr {$stage_right + 760}]
-set rail(VDD) [expr {$bank_x + $bank_columns * $unit_pitch + 400}]
-set rail(bank_VSS) [expr {$rail(VDD) + 300}]
+
+# Take each stage's outputs down to its bank
+# The pair turning towards the other's tap jogs lower, so that the two never cross
+for {set k 0} {$k < 3} {incr k} {
+    set low [expr {[dict get $bank top] + 400}]
+    set high [expr {[dict get $bank top] + 800}]
+    set jog_y(p) [expr {$k == 0 ? $high : $low}]
+    set jog_y(n) [expr {$k == 0 ? $low : $high}]
+    foreach side {p n} name {bank_OP bank_ON} exit {exit_p exit_n} {
+        lassign [dict get $stage ports $name] sx sy
+        set sx [expr {$stage_x($k) + $sx}]
+        set sy [expr {$stage_y + $sy}]
+        set bx [expr {$bank_x($k) + [dict get $bank $exit]}]
+        via3 $sx $sy
+        vline metal4 $sx [expr {$jog_y($side) - 30}] $sy 30
+        hline metal4 $jog_y($side) [expr {min($sx, $bx) - 30}] [expr {max($sx, $bx) + 30}] 30
+        vline metal4 $bx [expr {[dict get $bank top] - 30}] [expr {$jog_y($side) + 30}] 30
+    }
+}
+
+# Run the ring lines above the stages
+set ring_top [expr {$stage_y + [dict get $stage top]}]
+set ring_nets {P N P2 N2 P1 N1}
+foreach net $ring_nets index [lsearch -all $ring_nets *] {
+    set ring_y($net) [expr {$ring_top + 300 + $index * 240}]
+}
+set ring_taps [dict create]
+for {set k 0} {$k < 3} {incr k} {
+    foreach port {IP IN OP ON} net [lindex $stage_nets $k] {
+        lassign [dict get $stage ports $port] sx sy
+        set sx [expr {$stage_x($k) + $sx}]
+        vline metal3 $sx [expr {$stage_y + $sy - 38}] [expr {$ring_y($net) + 42}] 30
+        via3 $sx $ring_y($net)
+        dict lappend ring_taps $net $sx
+    }
+}
+
+# Place the enable, rail pull-down and hold left of stage 1
+set bias_right [expr {[dict get $bias right]}]
+set bias_x [expr {$stage_x(0) - 600 - $bias_right}]
+set bias_y [expr {$stage_y + [dict get $stage vss_y] + 300 - [dict get $bias bottom]}]
+put lo_core_bias $bias_x $bias_y
+set hold_y [expr {$bias_y + [track $bias P1]}]
+set hold_x [expr {$bias_x + $bias_right + 200}]
+hline metal4 $hold_y [expr {$bias_x + $bias_right}] $hold_x 34
+via3 $hold_x $hold_y
+vline metal3 $hold_x [expr {$hold_y - 42}] [expr {$ring_y(P1) + 42}] 30
+via3 $hold_x $ring_y(P1)
+dict lappend ring_taps P1 $hold_x
+# Place the buffer input copies above the ring lines, turned so that each cap's top plate faces
+# the ring lines at the copy's lower right
+set copy_nets {P1 N1 P2 N2}
+lassign [dict get $copy port] port_u port_v
+set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 1]
+set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
+set copy_y [expr {$ring_y(N1) + 1200 - $copy_low}]
+set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
+set previous -1e9
+foreach net $copy_nets {
+    set xs [lsort -integer [dict get $ring_taps $net]]
+    set target [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
+    set x [expr {max($target - $port_v, $previous + $copy_width + 900)}]
+    set x [expr {int($x)}]
+    put lo_core_copy $x $copy_y 90
+    set previous $x
+    set copy_x($net) $x
+
+    # Take the top plate out past the cap and down to the ring line
+    set px [expr {$x + $port_v}]
+    set py [expr {$copy_y - $port_u}]
+    set drop [expr {$px + 420}]
+    rect metal4 [expr {$px - 40}] [expr {$py - 60}] [expr {$drop + 33}] [expr {$py + 60}]
+    via3 $drop $py
+    vline metal3 $drop [expr {$ring_y($net) - 42}] [expr {$py + 42}] 30
+    via3 $drop $ring_y($net)
+    dict lappend ring_taps $net $drop
+}
+
+# Supply and control lines on metal 3, right of the banks
+set bank_right [expr {$bank_x(2) + [dict get $bank right]}]
+set copy_right [expr {$previous + $copy_width + 1200}]
+set spine_nets {VSS VR VDD ENB EN}
+foreach net $spine_nets index [lsearch -all $spine_nets *] {
+    set line($net) [expr {max($bank_right, $copy_right) + 600 + $index * 400}]
+}
 set reach [dict create]
-
-# Record a via from a metal 4 run onto a metal 3 line
-proc tap {lines net x y} {
+proc tap {net x y} {
     global reach
     via3 $x $y
-    dict lappend reach $lines/$net $y
+    dict lappend reach $net $y
+}
+proc tap2 {net x y} {
+    global reach
+    via2 $x $y h
+    dict lappend reach $net $y
 }
 
-# Place the stages beside their banks
-set stage_nets {{P N P1 N1} {P1 N1 P2 N2} {P2 N2 P N}}
-for {set k 0} {$k < 3} {incr k} {
-    set bank_y [expr {(2 - $k) * $bank_pitch}]
-    set stage_y [expr {$bank_y - $stage_middle}]
-    put lo_core_bank $bank_x $bank_y
-    put lo_core_stage 0 $stage_y
-    lassign [lindex $stage_nets $k] in_p in_n out_p out_n
-    foreach {name net} [list IP $in_p IN $in_n ON $out_n OP $out_p] {
-        set y [expr {$stage_y + [track $stage $name]}]
-        hline metal4 $y $line($net) 0 34
-        tap line $net $line($net) $y
-    }
-    foreach net {VSS VR} {
-        set y [expr {$stage_y + [track $stage $net]}]
-        hline metal4 $y $stage_right $rail($net) 34
-        tap rail $net $rail($net) $y
-    }
+# Join the banks' supply and ground to the lines
+set y [dict get $bank vdd_y]
+hline metal4 $y [dict get $bank left] [expr {$line(VDD) + 42}] [lindex [dict get $devices(unit_cap) tab] 3]
+tap VDD $line(VDD) $y
+set y [dict get $bank vss_y]
+hline metal2 $y [expr {[dict get $bank vss_x] - 26}] [expr {$line(VSS) + 38}] 26
+tap2 VSS $line(VSS) $y
 
-    # Take the outputs to the node buses
-    set op_y [expr {$stage_y + [track $stage OP]}]
-    set on_y [expr {$stage_y + [track $stage ON]}]
-    hline metal4 $op_y $stage_right $jog(P) 34
-    vline metal4 $jog(P) $op_y [expr {$bank_y + $exit_y + 50}] 50
-    hline metal4 [expr {$bank_y + $exit_y}] $jog(P) [expr {$bank_x + $unit_pitch / 2}] 50
-    hline metal4 $on_y $stage_right $jog(N) 34
-    vline metal4 $jog(N) [expr {$bank_y - $exit_y - 50}] $on_y 50
-    hline metal4 [expr {$bank_y - $exit_y}] $jog(N) [expr {$bank_x + $unit_pitch / 2}] 50
-
-    # Join the bank rails and dummy rows
-    set bank_right [expr {$bank_x + $bank_columns * $unit_pitch}]
-    hline metal4 $bank_y $bank_right $rail(VDD) 40
-    tap rail VDD $rail(VDD) $bank_y
-    foreach y [list [expr {$bank_y + $dummy_cy}] [expr {$bank_y - $dummy_cy}]] {
-        hline metal4 $y $bank_right $rail(VDD) 100
-        tap rail VDD $rail(VDD) $y
-    }
-    hline metal4 [expr {$bank_y + 300}] $bank_right $rail(bank_VSS) 40
-    tap rail bank_VSS $rail(bank_VSS) [expr {$bank_y + 300}]
+# Join the stages' rail and ground straps to the lines
+foreach net {VR VSS} key {vr_y vss_y} {
+    set y [expr {$stage_y + [dict get $stage $key]}]
+    hline metal1 $y [expr {$stage_x(0)}] [expr {$line($net) + 40}] 23
+    via1 $line($net) $y h h
+    tap2 $net $line($net) $y
 }
 
-# Draw the band lines through the banks
-set band_top [expr {2 * $bank_pitch + $bank_half + 600}]
-set band_bottom [expr {-$bank_half - 100}]
-foreach code $slot_codes slot [lsearch -all $slot_codes *] {
-    set band_x($code) [expr {$bank_x + ($slot + 1) * $unit_pitch - $unit_pitch / 2}]
-    vline metal3 $band_x($code) $band_bottom $band_top 30
+# Gather the band lines below the banks
+set band_floor_y [expr {$band_floor}]
+for {set code 0} {$code < 15} {incr code} {
+    set y [expr {$band_floor - $code * $band_pitch}]
+    set band_y($code) $y
+    set first [expr {[dict get $bank band_first] + $code * $band_pitch}]
+    hline metal4 $y [expr {[dict get $bank left] - 200}] [expr {$bank_x(2) + $first + 33}] 30
 }
 
-# Place the buffer input copies beside stages 1 and 2
-set copy_width [expr {[dict get $copy right] - [dict get $copy left]}]
-set copy_right [expr {$line(VSS) - 342 - [dict get $copy right]}]
-set copy_left [expr {$copy_right - $copy_width - 300}]
-foreach k {0 1} nets {{P1 N1} {P2 N2}} {
-    set bank_y [expr {(2 - $k) * $bank_pitch}]
-    set copy_y [expr {$bank_y + 900 - [dict get $copy top]}]
-    put lo_core_copy $copy_right $copy_y
-    put lo_core_copy $copy_left $copy_y
-    foreach net {VSS VDD EN ENB} {
-        set y [expr {$copy_y + [track $copy $net]}]
-        hline metal4 $y $copy_left $line($net) 34
-        tap line $net $line($net) $y
-    }
-    set stage_top [expr {$bank_y - $stage_middle + [dict get $stage top]}]
-    foreach x [list $copy_right $copy_left] net $nets rise {200 500} {
-        lassign [dict get $copy port] px py
-        set px [expr {$x + $px}]
-        set top [expr {$stage_top + $rise}]
-        vline metal4 $px [expr {$copy_y + $py - 20}] [expr {$top + 30}] 30
-        hline metal4 $top $px $line($net) 30
-        tap line $net $line($net) $top
-    }
-}
-
-# Place enable, rail pull-down and hold above stage 1
-set bias_y [expr {2 * $bank_pitch + $exit_y + 450 - [dict get $bias bottom]}]
-put lo_core_bias 0 $bias_y
-foreach net {EN ENB P1 VDD VSS} {
+# Join the enable, rail pull-down and hold to the lines
+foreach net {VSS VDD EN ENB VR} {
     set y [expr {$bias_y + [track $bias $net]}]
-    hline metal4 $y $line($net) 0 34
-    tap line $net $line($net) $y
+    hline metal4 $y [expr {$bias_x + $bias_right}] $line($net) 34
+    tap $net $line($net) $y
 }
-foreach net {VSS VR VDD} {
-    set y [expr {$bias_y + [track $bias $net]}]
-    hline metal4 $y [dict get $bias right] $rail($net) 34
-    tap rail $net $rail($net) $y
-}
-set y [expr {$bias_y + [track $bias VSS]}]
-hline metal4 $y $rail(VSS) $rail(bank_VSS) 34
-tap rail bank_VSS $rail(bank_VSS) $y
 
-# Place the rail source below the banks
-set source_y [expr {-$exit_y - 450 - [dict get $source top]}]
-put lo_core_source $bank_x $source_y
-set y [expr {$source_y + [track $source VR]}]
-hline metal4 $y $rail(VR) $bank_x 34
-tap rail VR $rail(VR) $y
-set y [expr {$source_y + [track $source VDD]}]
-hline metal4 $y [expr {$bank_x + [dict get $source right]}] $rail(VDD) 34
-tap rail VDD $rail(VDD) $y
+# Join the copies' supply and control tracks above them, then across to the lines
+set copy_top [expr {$copy_y + $copy_high}]
+foreach net {VSS VDD EN ENB} index {0 1 2 3} {
+    set y [expr {$copy_top + 300 + $index * 240}]
+    set v [track $copy $net]
+    foreach net_copy $copy_nets {
+        set x [expr {$copy_x($net_copy) + $v}]
+        vline metal4 $x [expr {$copy_y - 100}] [expr {$y + 33}] 34
+        via3 $x $y
+    }
+    set first [expr {$copy_x([lindex $copy_nets 0]) + $v - 42}]
+    hline metal3 $y $first $copy_right 42
+    via3 $copy_right $y
+    hline metal4 $y $copy_right $line($net) 34
+    tap $net $line($net) $y
+}
+
+# Draw the ring lines
+foreach net $ring_nets {
+    set xs [lsort -integer [dict get $ring_taps $net]]
+    hline metal4 $ring_y($net) [expr {[lindex $xs 0] - 42}] [expr {[lindex $xs end] + 42}] 34
+}
+
+# Place the rail source and decoupling right of the lines
+set source_x [expr {$line(EN) + 800}]
+set source_y [expr {$stage_y - [dict get $source bottom]}]
+put lo_core_source $source_x $source_y
+foreach net {VDD VR} {
+    set y [expr {$source_y + [track $source $net]}]
+    hline metal4 $y $line($net) $source_x 34
+    tap $net $line($net) $y
+}
 set vbp_y [expr {$source_y + [track $source VBP]}]
+lassign [dict get $devices(decap) plate] decap_x1 decap_y1 decap_x2 decap_y2
 
-# Place the rail decoupling below stage 3
-lassign [dict get $devices(decap) plate] - - decap_right decap_top
-set decap_x [expr {$rail(VSS) - 742 - $decap_right}]
-set decap_y [expr {-$stage_middle + [dict get $stage bottom] - 400 - $decap_top}]
-place decap $decap_x $decap_y 0
-lassign [turn_rect 0 [dict get $devices(decap) top] $decap_x $decap_y] x1 y1 x2 y2
+# Turn the decoupling cap half a turn so that its bottom plate tab faces the lines
+set decap_x [expr {$line(EN) + 800 + $decap_x2}]
+set decap_y [expr {$stage_y - 1500 - $decap_y2}]
+place decap $decap_x $decap_y 180
+lassign [turn_rect 180 [dict get $devices(decap) top] $decap_x $decap_y] x1 y1 x2 y2
 rect metal4 $x1 $y1 $x2 $y2
-set vr_y [expr {$y2 + 380}]
-vline metal4 $decap_x $y2 [expr {$vr_y + 50}] 50
-hline metal4 $vr_y $decap_x $rail(VR) 50
-tap rail VR $rail(VR) $vr_y
-lassign [turn_rect 0 [dict get $devices(decap) tab] $decap_x $decap_y] x1 y1 x2 y2
-hline metal4 $decap_y $x1 $rail(VSS) 50
-tap rail VSS $rail(VSS) $decap_y
+set y [expr {$decap_y + $decap_y2 + 300}]
+vline metal4 [expr {($x1 + $x2) / 2}] $y2 [expr {$y + 34}] 100
+hline metal4 $y $line(VR) [expr {($x1 + $x2) / 2}] 34
+tap VR $line(VR) $y
+lassign [turn_rect 180 [dict get $devices(decap) tab] $decap_x $decap_y] x1 y1 x2 y2
+set y [expr {($y1 + $y2) / 2}]
+hline metal4 $y $line(VSS) $x2 34
+tap VSS $line(VSS) $y
 
 # Draw each line between its outermost vias
-foreach key [dict keys $reach] {
-    lassign [split $key /] kind net
-    set ys [lsort -integer [dict get $reach $key]]
-    set x [expr {$kind eq "line" ? $line($net) : $rail($net)}]
-    vline metal3 $x [expr {[lindex $ys 0] - 42}] [expr {[lindex $ys end] + 42}] 42
+foreach net [dict keys $reach] {
+    set ys [lsort -integer [dict get $reach $net]]
+    vline metal3 $line($net) [expr {[lindex $ys 0] - 42}] [expr {[lindex $ys end] + 42}] 42
 }
 
 # Label the ports in the schematic's order
-label_at VBP metal4 [expr {$bank_x + 100}] $vbp_y
-set en_ys [lsort -integer [dict get $reach line/EN]]
-label_at EN metal3 $line(EN) [lindex $en_ys 0]
-for {set code 0} {$code < [llength $slot_codes]} {incr code} {
-    label_at BAND$code metal3 $band_x($code) [expr {$band_top - 30}]
+label_at VBP metal4 [expr {$source_x + 100}] $vbp_y
+label_at EN metal3 $line(EN) [lindex [lsort -integer [dict get $reach EN]] 0]
+for {set code 0} {$code < 15} {incr code} {
+    label_at BAND$code metal4 [expr {[dict get $bank left] - 140}] $band_y($code)
 }
-set p_ys [lsort -integer [dict get $reach line/P]]
-label_at P metal3 $line(P) [lindex $p_ys 0]
-set n_ys [lsort -integer [dict get $reach line/N]]
-label_at N metal3 $line(N) [lindex $n_ys 0]
-label_at VR metal3 $rail(VR) [lindex [lsort -integer [dict get $reach rail/VR]] 0]
-label_at VDD metal3 $rail(VDD) [lindex [lsort -integer [dict get $reach rail/VDD]] 0]
-label_at VSS metal3 $rail(VSS) [lindex [lsort -integer [dict get $reach rail/VSS]] 0]
+foreach net {P N} {
+    label_at $net metal4 [expr {[lindex [lsort -integer [dict get $ring_taps $net]] 0] - 20}] $ring_y($net)
+}
+foreach net {VR VDD VSS} {
+    label_at $net metal3 $line($net) [lindex [lsort -integer [dict get $reach $net]] 0]
+}
 
 # Write the layout
 select top cell
