@@ -630,26 +630,17 @@ proc build_stage {} {
                 set yd [expr {$centre + $height / 4}]
             }
 
-            # Tie the sources to both guard rings
-            set guard [dict get $t guard]
-            set far [expr {2 * $x - $guard}]
-            set sources {}
+            # Drop the sources straight onto the strap, which keeps them clear of the drains
+            set strap [expr {$row eq "p" ? $p_bottom + 71 : $n_bottom + 71}]
+            set strip_bottom [expr {$y + [lindex [dict get $devices($name) strips] 0 1]}]
             set drain_xs {}
             foreach sx $strips index [lsearch -all $strips *] {
                 if {$index % 2 == 0} {
-                    via1 $sx $ys v [expr {[llength $strips] == 2 ? "v" : "h"}]
-                    lappend sources $sx
+                    vline metal1 $sx $strap [expr {$strip_bottom + 10}] 23
                 } else {
                     via1 $sx $yd v [expr {[llength $strips] == 2 ? "v" : "h"}]
                     lappend drain_xs $sx
                 }
-            }
-            via1 $guard $ys v h
-            if {[llength $strips] > 2} {
-                via1 $far $ys v h
-                hline metal2 $ys $guard $far 26
-            } else {
-                hline metal2 $ys $guard [expr {[lindex $sources 0] + 26}] 26
             }
 
             # Take the drains and the gate to their lines
@@ -860,7 +851,7 @@ set copy_nets {P1 N1 P2 N2}
 lassign [dict get $copy port] port_u port_v
 set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 1]
 set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
-set copy_y [expr {$ring_y(N1) + 1200 - $copy_low}]
+set copy_y [expr {$ring_y(N1) + 400 - $copy_low}]
 set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
 set previous -1e9
 foreach net $copy_nets {
