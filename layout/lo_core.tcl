@@ -715,7 +715,8 @@ proc build_stage {} {
             dict set ports $net [list [lindex $line_x $index] $top]
         }
     }
-    return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports]
+    return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports \
+        lines $line_x n_bottom $n_bottom]
 }
 set stage [build_stage]
 puts "stage: [dict get $stage width] wide, [expr {[dict get $stage top] - [dict get $stage bottom]}] tall"
@@ -766,11 +767,11 @@ proc build_copy {} {
 }
 set copy [build_copy]
 
-# Enable, rail pull-down and hold
+# Enable, rail pull-down and hold detector
 set bias [build_row lo_core_bias [list \
     [list enable_n EN VSS ENB VSS] [list rail_off ENB VSS VR VSS] [list detect_n VR VSS HOLD VSS] \
-    [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD] [list hold HOLD VSS P1 VSS]] \
-    {VSS VDD EN ENB VR HOLD P1} $track_pitch {P1 right}]
+    [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD]] \
+    {VSS VDD EN ENB VR HOLD} $track_pitch]
 
 # Rail source
 set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR VBP}]
@@ -833,18 +834,42 @@ for {set k 0} {$k < 3} {incr k} {
     }
 }
 
-# Place the enable, rail pull-down and hold left of stage 1
+# Place the hold device against stage 1, in line with its nfets, and the bias cell beyond it
+lassign [dict get $devices(hold) well] hold_wx1 hold_wy1 hold_wx2 hold_wy2
+set hold_x [expr {$stage_x(0) - 320 - $hold_wx2}]
+set hold_y [expr {$stage_y + [dict get $stage n_bottom] - $hold_wy1}]
+place hold $hold_x $hold_y
+set t [terminals hold $hold_x $hold_y]
+lassign [dict get $t strips] hold_source hold_drain
+set first [lindex [dict get $devices(hold) strips] 0]
+set strip_bottom [expr {$hold_y + [lindex $first 1]}]
+set strip_top [expr {$hold_y + [lindex $first 2]}]
+vline metal1 $hold_source [expr {$stage_y + [dict get $stage vss_y]}] [expr {$strip_bottom + 10}] 23
+
+# Take the drain under stage 1's first column to its output line, at the height its sources left free
+set y [expr {($strip_bottom + $strip_top) / 2}]
+set op_x [expr {$stage_x(0) + [lindex [dict get $stage lines] 1]}]
+via1 $hold_drain $y v v
+hline metal2 $y [expr {$hold_drain - 26}] [expr {$op_x + 38}] 26
+via2 $op_x $y h
+vline metal3 $op_x [expr {$y - 38}] [expr {$stage_y + [dict get $stage top]}] 30
+
+# Place the bias cell and bring its hold line over to the gate
 set bias_right [expr {[dict get $bias right]}]
-set bias_x [expr {$stage_x(0) - 600 - $bias_right}]
+set gate_x [expr {$hold_x + $hold_wx1 - 200}]
+set bias_x [expr {$gate_x - 400 - $bias_right}]
 set bias_y [expr {$stage_y + [dict get $stage vss_y] + 300 - [dict get $bias bottom]}]
 put lo_core_bias $bias_x $bias_y
-set hold_y [expr {$bias_y + [track $bias P1]}]
-set hold_x [expr {$bias_x + $bias_right + 200}]
-hline metal4 $hold_y [expr {$bias_x + $bias_right}] $hold_x 34
-via3 $hold_x $hold_y
-vline metal3 $hold_x [expr {$hold_y - 42}] [expr {$ring_y(P1) + 42}] 30
-via3 $hold_x $ring_y(P1)
-dict lappend ring_taps P1 $hold_x
+lassign [lindex [dict get $t gates] 0] gx1 gy1 gx2 gy2
+set gate_y [expr {($gy1 + $gy2) / 2}]
+via1 [expr {($gx1 + $gx2) / 2}] $gate_y h h
+hline metal2 $gate_y [expr {$gate_x - 38}] [expr {($gx1 + $gx2) / 2}] 26
+via2 $gate_x $gate_y h
+set y [expr {$bias_y + [track $bias HOLD]}]
+vline metal3 $gate_x [expr {$gate_y - 38}] [expr {$y + 42}] 30
+via3 $gate_x $y
+hline metal4 $y [expr {$bias_x + $bias_right}] [expr {$gate_x + 33}] 34
+
 # Place the buffer input copies above the ring lines, turned so that each cap's top plate faces
 # the ring lines at the copy's lower right
 set copy_nets {P1 N1 P2 N2}
@@ -904,7 +929,7 @@ tap2 VSS $line(VSS) $y
 # Join the stages' rail and ground straps to the lines
 foreach net {VR VSS} key {vr_y vss_y} {
     set y [expr {$stage_y + [dict get $stage $key]}]
-    hline metal1 $y [expr {$stage_x(0)}] [expr {$line($net) + 40}] 23
+    hline metal1 $y [expr {$hold_x + $hold_wx1}] [expr {$line($net) + 40}] 23
     via1 $line($net) $y h h
     tap2 $net $line($net) $y
 }
