@@ -554,17 +554,17 @@ set bank [build_bank]
 # Ring stage
 
 # Columns of one pfet over one nfet. A column holds {pfet nfet gate drain gate_line drain_line}.
-# The outputs join above the pfets (OP) and below the nfets (ON) on metal 2.
+# Each output has one line the full height of the stage. The latch gates meet on two short lines
+# between the latch columns, which reach their outputs under the other latch column.
 set stage_columns {
     {ring_pu ring_pd IP OP 0 1}
-    {latch_pu latch_pd OP ON 1 2}
-    {latch_pu latch_pd ON OP 2 3}
+    {latch_pu latch_pd ON OP 2 1}
+    {latch_pu latch_pd OP ON 3 4}
     {ring_pu ring_pd IN ON 5 4}
 }
-set stage_lines {IP OP ON OP ON IN}
 
 proc build_stage {} {
-    global devices stage_columns stage_lines
+    global devices stage_columns
     load lo_core_stage
 
     # Size the columns and the gaps that carry the metal 3 lines
@@ -592,9 +592,9 @@ proc build_stage {} {
         set half [expr {max([lindex [well_of $pname] 2], [lindex [well_of $nname] 2])}]
         lappend xs [expr {$cursor + $half}]
         set cursor [expr {$cursor + 2 * $half}]
-        if {$index == 2} {
-            lappend line_x [expr {$cursor + 160}] [expr {$cursor + 320}]
-            set cursor [expr {$cursor + 480}]
+        if {$index == 1} {
+            lappend line_x [expr {$cursor + 120}] [expr {$cursor + 440}]
+            set cursor [expr {$cursor + 560}]
         } else {
             lappend line_x [expr {$cursor + $gap / 2}]
             set cursor [expr {$cursor + $gap}]
@@ -680,9 +680,9 @@ proc build_stage {} {
     hline metal1 $vr_y 0 $width 23
     hline metal1 $vss_y 0 $width 23
 
-    # Join the output lines across the stage
-    set op_y [expr {$well_top + 120}]
-    set on_y [expr {$n_bottom - 120}]
+    # Join the latch gate lines to the outputs, at heights the columns they cross leave free
+    set op_y [expr {$p_bottom + 300}]
+    set on_y [expr {$n_bottom + 200}]
     hline metal2 $op_y [expr {[lindex $line_x 1] - 38}] [expr {[lindex $line_x 3] + 38}] 26
     via2 [lindex $line_x 1] $op_y h
     via2 [lindex $line_x 3] $op_y h
@@ -694,27 +694,24 @@ proc build_stage {} {
     dict lappend spans 2 $on_y
     dict lappend spans 4 $on_y
 
-    # Draw the lines, the inputs and outputs reaching out of the top, the bank taps out of the bottom
-    set top [expr {$op_y + 200}]
-    set bottom [expr {$on_y - 200}]
-    dict lappend spans 0 $top
-    dict lappend spans 5 $top
-    dict lappend spans 1 $top
-    dict lappend spans 2 $top
-    dict lappend spans 3 $bottom
+    # Draw the lines, inputs and outputs reaching out of the top, outputs out of the bottom too
+    set top [expr {$well_top + 200}]
+    set bottom [expr {$n_bottom - 200}]
+    foreach index {0 1 4 5} {
+        dict lappend spans $index $top
+    }
+    dict lappend spans 1 $bottom
     dict lappend spans 4 $bottom
     foreach index {0 1 2 3 4 5} {
         set ys [lsort -integer [dict get $spans $index]]
         vline metal3 [lindex $line_x $index] [expr {[lindex $ys 0] - 38}] [expr {[lindex $ys end] + 38}] 30
     }
     set ports [dict create]
-    foreach net $stage_lines index {0 1 2 3 4 5} {
-        if {$index == 3 || $index == 4} {
-            dict set ports bank_$net [list [lindex $line_x $index] $bottom]
-        } else {
-            dict set ports $net [list [lindex $line_x $index] $top]
-        }
+    foreach name {IP OP ON IN} index {0 1 4 5} {
+        dict set ports $name [list [lindex $line_x $index] $top]
     }
+    dict set ports bank_OP [list [lindex $line_x 1] $bottom]
+    dict set ports bank_ON [list [lindex $line_x 4] $bottom]
     return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports \
         lines $line_x n_bottom $n_bottom]
 }
@@ -884,6 +881,12 @@ foreach net $copy_nets {
     set target [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
     set x [expr {max($target - $port_v, $previous + $copy_width + 900)}]
     set x [expr {int($x)}]
+
+    # Keep the drop clear of the stage lines rising to the ring lines
+    set risers [concat {*}[dict values $ring_taps]]
+    while {[llength [lmap r $risers {expr {abs($r - ($x + $port_v + 420)) < 180 ? 1 : [continue]}}]] > 0} {
+        incr x 200
+    }
     put lo_core_copy $x $copy_y 90
     set previous $x
     set copy_x($net) $x
