@@ -535,8 +535,8 @@ proc build_bank {} {
     # Run the node buses over the top plates and out between the last row and the dummies
     set bus_x [expr {($top_x1 + $top_x2) / 2}]
     set exit_y [expr {$last * $row_pitch + $row_pitch / 2}]
-    set exit_p [expr {$middle - 400}]
-    set exit_n [expr {$middle + 400}]
+    set exit_p [expr {$tab_x2 + 116}]
+    set exit_n [expr {$n_column - $exit_p}]
     vline metal4 $bus_x [expr {$top_y1}] [expr {$exit_y + 30}] 30
     hline metal4 $exit_y $bus_x $exit_p 30
     vline metal4 $exit_p [expr {$exit_y - 30}] [expr {$y_high + $row_pitch}] 30
@@ -875,12 +875,53 @@ set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy b
 set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
 set copy_y [expr {$ring_y(N1) + 400 - $copy_low}]
 set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
-set previous -1e9
+proc permutations {items} {
+    if {[llength $items] < 2} { return [list $items] }
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
+            lappend result [concat [list $item] $rest]
+        }
+    }
+    return $result
+}
+
+# Choose the order and places of the copies, each drop as far left as its neighbour and its own
+# line allow. The longest extension of a ring line counts four times over the sum of them all.
+set copy_pitch [expr {$copy_width + 900}]
 foreach net $copy_nets {
     set xs [lsort -integer [dict get $ring_taps $net]]
-    set target [expr {([lindex $xs 0] + [lindex $xs end]) / 2}]
-    set x [expr {max($target - $port_v, $previous + $copy_width + 900)}]
-    set x [expr {int($x)}]
+    set span($net) [list [lindex $xs 0] [lindex $xs end]]
+}
+set lowest [tcl::mathfunc::min {*}[lmap net $copy_nets {lindex $span($net) 0}]]
+set highest [tcl::mathfunc::max {*}[lmap net $copy_nets {lindex $span($net) 1}]]
+set best_cost 1e18
+foreach order [permutations $copy_nets] {
+    for {set start [expr {$lowest - 3 * $copy_pitch}]} {$start <= $highest} {incr start 100} {
+        set drop $start
+        set total 0
+        set longest 0
+        set drops {}
+        foreach net $order {
+            lassign $span($net) a b
+            if {$drops ne {}} { set drop [expr {max($drop + $copy_pitch, $a)}] }
+            set extension [expr {max(0, $a - $drop, $drop - $b)}]
+            set total [expr {$total + $extension}]
+            set longest [expr {max($longest, $extension)}]
+            lappend drops $drop
+        }
+        set cost [expr {4 * $longest + $total}]
+        if {$cost < $best_cost} {
+            set best_cost $cost
+            set best [list $order $drops]
+        }
+    }
+}
+lassign $best copy_order copy_drops
+
+set previous -1e9
+foreach net $copy_order drop $copy_drops {
+    set x [expr {max($drop - 420 - $port_v, $previous + $copy_pitch)}]
 
     # Keep the drop clear of the stage lines rising to the ring lines
     set risers [concat {*}[dict values $ring_taps]]
@@ -963,7 +1004,7 @@ foreach net {VSS VDD EN ENB} index {0 1 2 3} {
         vline metal4 $x [expr {$copy_y - 100}] [expr {$y + 33}] 34
         via3 $x $y
     }
-    set first [expr {$copy_x([lindex $copy_nets 0]) + $v - 42}]
+    set first [expr {$copy_x([lindex $copy_order 0]) + $v - 42}]
     hline metal3 $y $first $copy_right 42
     via3 $copy_right $y
     hline metal4 $y $copy_right $line($net) 34
