@@ -526,8 +526,16 @@ proc build_bank {} {
     }
     set y_low [expr {$low * $row_pitch}]
     set y_high [expr {$high * $row_pitch}]
-    rect metal4 [expr {$left + $top_x1}] [expr {$y_low - $tab_y2}] [expr {$left + $tab_x2 + 16}] [expr {$y_high + $tab_y2}]
-    rect metal4 [expr {$right - $tab_x2 - 16}] [expr {$y_low - $tab_y2}] [expr {$right - $top_x1}] [expr {$y_high + $tab_y2}]
+
+    # Keep the side straps over the top plate contacts, bridged to each tab, so that no metal 4
+    # grows to the wide-metal spacing (m4.5a) when the unit cap is enlarged
+    rect metal4 [expr {$left + $top_x1}] [expr {$y_low - $tab_y2}] [expr {$left + $top_x2}] [expr {$y_high + $tab_y2}]
+    rect metal4 [expr {$right - $top_x2}] [expr {$y_low - $tab_y2}] [expr {$right - $top_x1}] [expr {$y_high + $tab_y2}]
+    for {set row $low} {$row <= $high} {incr row} {
+        set y [expr {$row * $row_pitch}]
+        hline metal4 $y [expr {$left + $top_x2 - 10}] [expr {$left + $tab_x2 + 16}] 60
+        hline metal4 $y [expr {$right - $tab_x2 - 16}] [expr {$right - $top_x2 + 10}] 60
+    }
     hline metal4 $y_low [expr {$left + $top_x1}] [expr {$right - $top_x1}] $tab_y2
     hline metal4 $y_high [expr {$left + $top_x1}] [expr {$tab_x2 + 16}] $tab_y2
     hline metal4 $y_high [expr {$n_column - $tab_x2 - 16}] [expr {$right - $top_x1}] $tab_y2
