@@ -783,6 +783,18 @@ set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR
 
 # Core
 puts "assembling lo_core"
+
+proc permutations {items} {
+    if {[llength $items] < 2} { return [list $items] }
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
+            lappend result [concat [list $item] $rest]
+        }
+    }
+    return $result
+}
+
 load lo_core
 
 # Place the banks side by side and the stages above them, drawn in towards the middle
@@ -803,8 +815,8 @@ for {set k 0} {$k < 3} {incr k} {
     put lo_core_stage $stage_x($k) $stage_y
 }
 
-# Take each stage's outputs down to its bank
-# The pair turning towards the other's tap jogs lower, so that the two never cross
+# Take each stage's outputs down to its bank. The pair turning towards the other's tap jogs
+# lower, so that the two never cross.
 for {set k 0} {$k < 3} {incr k} {
     set low [expr {[dict get $bank top] + 400}]
     set high [expr {[dict get $bank top] + 800}]
@@ -883,17 +895,6 @@ set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy b
 set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
 set copy_y [expr {$ring_y(N1) + 400 - $copy_low}]
 set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
-proc permutations {items} {
-    if {[llength $items] < 2} { return [list $items] }
-    set result {}
-    foreach item $items {
-        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
-            lappend result [concat [list $item] $rest]
-        }
-    }
-    return $result
-}
-
 # Choose the order and places of the copies, each drop as far left as its neighbour and its own
 # line allow. The longest extension of a ring line counts four times over the sum of them all.
 set copy_pitch [expr {$copy_width + 900}]
@@ -951,7 +952,7 @@ foreach net $copy_order drop $copy_drops {
     dict lappend ring_taps $net $drop
 }
 
-# Supply and control lines on metal 3, right of the banks
+# Place the supply and control lines on metal 3, right of the banks and copies
 set bank_right [expr {$bank_x(2) + [dict get $bank right]}]
 set copy_right [expr {$previous + $copy_width + 1200}]
 set spine_nets {VSS VR VDD ENB EN}
@@ -987,7 +988,6 @@ foreach net {VR VSS} key {vr_y vss_y} {
 }
 
 # Gather the band lines below the banks
-set band_floor_y [expr {$band_floor}]
 for {set code 0} {$code < 15} {incr code} {
     set y [expr {$band_floor - $code * $band_pitch}]
     set band_y($code) $y
@@ -1035,9 +1035,9 @@ foreach net {VDD VR} {
     tap $net $line($net) $y
 }
 set vbp_y [expr {$source_y + [track $source VBP]}]
-lassign [dict get $devices(decap) plate] decap_x1 decap_y1 decap_x2 decap_y2
 
 # Turn the decoupling cap half a turn so that its bottom plate tab faces the lines
+lassign [dict get $devices(decap) plate] decap_x1 decap_y1 decap_x2 decap_y2
 set decap_x [expr {$line(EN) + 800 + $decap_x2}]
 set decap_y [expr {$stage_y - 1500 - $decap_y2}]
 place decap $decap_x $decap_y 180
