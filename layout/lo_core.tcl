@@ -995,25 +995,30 @@ for {set code 0} {$code < 15} {incr code} {
     hline metal4 $y [expr {[dict get $bank left] - 200}] [expr {$bank_x(2) + $first + 33}] 30
 }
 
-# Join the enable, rail pull-down and hold to the lines
-foreach net {VSS VDD EN ENB VR} {
+# Take the bias cell's tracks out to its left and up to lines above the copies, so that none of
+# them runs over the stages. The highest line turns up furthest out, so that no two cross.
+set copy_top [expr {$copy_y + $copy_high}]
+foreach net {VSS VDD EN ENB VR} index {0 1 2 3 4} {
+    set link_y($net) [expr {$copy_top + 300 + $index * 240}]
+    set link_x($net) [expr {$bias_x - 300 - $index * 200}]
     set y [expr {$bias_y + [track $bias $net]}]
-    hline metal4 $y [expr {$bias_x + $bias_right}] $line($net) 34
-    tap $net $line($net) $y
+    hline metal4 $y $link_x($net) $bias_x 34
+    via3 $link_x($net) $y
+    vline metal3 $link_x($net) [expr {$y - 42}] $link_y($net) 42
 }
 
-# Join the copies' supply and control tracks above them, then across to the lines
-set copy_top [expr {$copy_y + $copy_high}]
-foreach net {VSS VDD EN ENB} index {0 1 2 3} {
-    set y [expr {$copy_top + 300 + $index * 240}]
-    set v [track $copy $net]
-    foreach net_copy $copy_nets {
-        set x [expr {$copy_x($net_copy) + $v}]
-        vline metal4 $x [expr {$copy_y - 100}] [expr {$y + 33}] 34
-        via3 $x $y
+# Join the copies' supply and control tracks above them, then run every line across to its own
+foreach net {VSS VDD EN ENB VR} {
+    set y $link_y($net)
+    if {$net ne "VR"} {
+        set v [track $copy $net]
+        foreach net_copy $copy_nets {
+            set x [expr {$copy_x($net_copy) + $v}]
+            vline metal4 $x [expr {$copy_y - 100}] [expr {$y + 33}] 34
+            via3 $x $y
+        }
     }
-    set first [expr {$copy_x([lindex $copy_order 0]) + $v - 42}]
-    hline metal3 $y $first $copy_right 42
+    hline metal3 $y [expr {$link_x($net) - 42}] $copy_right 42
     via3 $copy_right $y
     hline metal4 $y $copy_right $line($net) 34
     tap $net $line($net) $y
@@ -1055,7 +1060,7 @@ tap VSS $line(VSS) $y
 # Draw each line between its outermost vias
 foreach net [dict keys $reach] {
     set ys [lsort -integer [dict get $reach $net]]
-    vline metal3 $line($net) [expr {[lindex $ys 0] - 42}] [expr {[lindex $ys end] + 42}] 42
+    vline metal3 $line($net) [expr {[lindex $ys 0] - 42}] [expr {max([lindex $ys end], [lindex $ys 0] + 300) + 42}] 42
 }
 
 # Label the ports in the schematic's order
