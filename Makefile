@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit layout signoff pending sim clean spread
+.PHONY: all main test unit layout signoff pending sim clean spread crossed
 
 all: main
 
@@ -46,3 +46,7 @@ clean:
 # Spread breakdown, one factor at a time, outside CI
 spread:
 	$(PYTHON) studies/spread.py
+
+# Crossed corners, outside CI
+crossed:
+	signoff sim studies/crossed.toml v2i_dc v2i_loop startup chain idle -j 4 --out build/crossed

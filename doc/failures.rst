@@ -56,3 +56,68 @@ same level, CK and CKB both sat at VDD, and with both latches open the divider r
 The inverters now have a header and a footer, and with EN low their outputs are parked apart,
 so CK rests low and CKB high. The macro then draws 12 nA at tt and 3.1 uA at ff_hot (bench
 ``idle``, row ``idle_current``).
+
+Band plan not closed by the bias, first attempts
+------------------------------------------------
+
+The band plan needs S0, the ratio of the fastest to the slowest corner's frequency at code 0 and
+1.3 V, at 1.75 or less with a flat fine span. The first cut has 1.86. Every attempt below was
+simulated on the schematic with the study script ``studies/spread.py`` (bench ``spread``, code 0
+at 1.3 V and code 15 at 0.5 V) at the five locked corners, unless another run is named. None of
+them is in the landed circuit, which keeps the first cut's V2I.
+
+1. Fixed leg driven by the ring rail. An lvt follower with its gate on VR put VR less one Vgs
+   across its resistor. The ring, its source and the follower form a positive loop whose gain,
+   VR/(beta (VR - Vgs)), came close to one, so every corner shift was multiplied. At ff and 85 C
+   the ring drew 3.1 mA with VR at 1.52 V. S0 was 1.96 (3.25 GHz at ff_hot over 1.65 GHz at
+   ss_hot).
+2. Amplifier forcing half of VR across the fixed leg's resistor. With inputs near 0.5 to 0.65 V
+   the lvt input pair left its tail under 0.1 V, and the amplifier's output had moved only
+   0.27 V after 40 ns at tt. It was dropped before a corner run.
+3. Pfet-diode replica of the rail, fed by a copy of the ring source, with an lvt follower. Process
+   moved the frequency by 3% only, but supply moved it from 1.97 to 2.63 GHz (tt, 1.62 to
+   1.98 V) and 85 C raised it by 10%. The ring source and its copies sit near triode at 1.62 V
+   with unequal drain voltages, so their ratio follows the supply, and the replica's loop
+   multiplies that. S0 was about 2.0.
+4. A copy of the ring source held at VR across res_high_po by a trim pair, beside the first cut's
+   fixed leg. Stable, but its trim range ran out at both supply ends, and the supply still moved
+   the frequency by 9% (1.92 to 2.29 GHz at tt, 1.62 to 1.98 V).
+5. The same copy with a balanced tracking pair and no fixed leg. The loop oscillated with a
+   period near 8 ns. Degenerating the pair (attempt 6) made it stable, but the copy's ratio error
+   then stayed at up to 12% over supply.
+7. An integrating tracking loop. A degenerated pair compares the copy's drain with VR and
+   integrates the correction on the fixed leg's gate. In steady state it works. With the
+   integrator capacitor to VSS, the one-factor breakdown gave process within 0.5%, supply within
+   5% and temperature within 6%, leaving the resistor corner (-13% to +15%) as the largest term,
+   and S0 fell to 1.57. With the capacitor floating on the reference g, so that the gate starts
+   at g at enable, and with a 28 fF wiring estimate on each ring node, S0 was 1.41. It was not
+   landed, because
+   the start-up bench gave 18 to 22 ns at tt and ss_hot and no steady output by 30 ns at three
+   corners, its loop crossed unity at only 2 to 4 MHz at the ss corners in a loop-gain run
+   (below the 20 MHz tuning bandwidth of the plan), and its offset reached -67 mV at ss_cold and
+   +89 mV at ff_hot.
+
+The cause common to all of them is the supply at 1.62 V. The ring's rail sits one pfet threshold
+(1.15 V at ss and -40 C) plus its overdrive below it, which leaves the ring source 0.15 to 0.25 V
+and puts it in triode. A current that tracks VR over R must then come from a copy whose drain is
+held at VR, through a loop whose output drives the source's gate, 0.9 to 1.8 pF. That loop is
+what still needs to be made fast and accurate at every corner.
+
+Drawn core much slower than the schematic
+-----------------------------------------
+
+The first drawing of ``lo_core`` put 65 to 72 fF of wiring on each ring node, against 4 fF in
+the schematic's estimates, and ran at 0.88 GHz at tt and code 0 against 1.97 GHz for the
+schematic (bench ``core_free``, ``signoff run signoff/lo_core.toml``). The stage's outputs ran on
+long metal-4 tracks, each bank was one row of 15 units 80 um long, and the buffer-input copies
+sat far from the stages. Narrower, wider-spaced tracks brought the nodes to 47 to 58 fF
+(1.07 GHz). The present drawing places each bank as two dense MIM columns with the unit
+transistors between them, right under its stage, draws the stages in local metal, and puts the
+copies beside the stages. Its nodes carry 32 to 34 fF and it runs at 1.25 GHz. About 13 fF a
+node cannot be removed by wiring: the MIM top contacts couple into their own bottom plates, and
+the stage transistors' drain and source strips couple to each other.
+
+With the drawn core in the model benches, no band reaches 1.9 GHz at tt, so the power row could
+not be measured. Raising the fixed leg's current to 0.65 mA gave 1.65 GHz at code 1. The model
+configuration therefore still simulates the schematic with its estimates, and the drawn core is
+signed off on its own.
