@@ -97,6 +97,13 @@ them is in the landed circuit, which keeps the first cut's V2I.
    (below the 20 MHz tuning bandwidth of the plan), and its offset reached -67 mV at ss_cold and
    +89 mV at ff_hot.
 
+A loop-gain run of attempt 7 on the first cut's core, with VR held at its corner's level,
+showed why its loop is slow at the ss corners: there the source copy that is held at VR sits deep
+in triode while the mirror input, whose drain is at X, is saturated, so the gain from the mirror
+to the copy falls by a factor of 10 (the loop crossed unity at 1.7 MHz at ss_cold against 21 MHz
+at tt). Holding the mirror input's drain at VR as well, with a pfet cascode biased from the rail,
+would keep that ratio at the ratio of widths. It has not been tried.
+
 The cause common to all of them is the supply at 1.62 V. The ring's rail sits one pfet threshold
 (1.15 V at ss and -40 C) plus its overdrive below it, which leaves the ring source 0.15 to 0.25 V
 and puts it in triode. A current that tracks VR over R must then come from a copy whose drain is
