@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit signoff pending sim clean
+.PHONY: all main test unit signoff pending sim mismatch mismatch-quad mismatch-band clean
 
 all: main
 
@@ -31,6 +31,25 @@ pending:
 # One bench at one corner: make sim BENCH=band CORNER=ss_cold
 sim:
 	signoff sim signoff/ringlo.toml $(BENCH) --corner $(CORNER)
+
+# Mismatch spread at typical, outside CI: make mismatch JOBS=3 MISMATCH_OUT=/tmp/ringlo_mismatch
+JOBS ?= 3
+MISMATCH_OUT ?= build/mismatch
+
+mismatch: mismatch-quad mismatch-band
+
+# Run each bench into its own folder, then read every sample's figures
+# A sample that misses a row makes signoff exit non-zero, so its status is ignored
+# and the statistics below fail instead when a sample gave no figure.
+mismatch-quad:
+	@echo "== quad, 50 samples at tt"
+	-signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j $(JOBS) --out $(MISMATCH_OUT)/quad
+	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/quad quad iq_signed_deg:abs
+
+mismatch-band:
+	@echo "== band, 20 samples at tt"
+	-signoff sim signoff/ringlo.toml band --corner tt --samples 20 -j $(JOBS) --out $(MISMATCH_OUT)/band
+	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/band band step_min_mhz:min overlap_min_pct:min
 
 clean:
 	rm -rf build spec
