@@ -39,16 +39,16 @@ xp2_n second_n first_n VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=
 
 * Cross-coupled latch
 * The latch ties the two halves together, so the crossing follows P minus N and not the edge shape of either input.
-xn4_p second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak enough for the input to flip at VR 1.1 V
-xp4_p second_p second_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak enough for the input to flip at VR 1.1 V
-xn4_n second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak enough for the input to flip at VR 1.1 V
-xp4_n second_n second_p VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak enough for the input to flip at VR 1.1 V
+xn4_p second_p second_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x the first cut's area at the same W/L, Vt sigma 11 mV against 44
+xp4_p second_p second_n VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x the first cut's area at the same W/L, Vt sigma 8 mV against 15
+xn4_n second_n second_p VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4x the first cut's area at the same W/L, Vt sigma 11 mV against 44
+xp4_n second_n second_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4x the first cut's area at the same W/L, Vt sigma 8 mV against 15
 
 * Output drivers
-xn3_p CKB second_p VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives about 25 fF of divider clock load
-xp3_p CKB second_p VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ ratio trimmed for 50% duty at tt
-xn3_n CK second_n VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives about 25 fF of divider clock load
-xp3_n CK second_n VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ ratio trimmed for 50% duty at tt
+xn3_p CKB second_p VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5x for the larger divider clock load, Vt sigma 6 mV against 8
+xp3_p CKB second_p VDD VDD sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ ratio kept from the 50% duty trim at tt, Vt sigma 5 mV against 7
+xn3_n CK second_n VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.5x for the larger divider clock load, Vt sigma 6 mV against 8
+xp3_n CK second_n VDD VDD sky130_fd_pr__pfet_01v8 w=8.1 l=0.15 ad=2.349 as=2.349 pd=16.78 ps=16.78 $ ratio kept from the 50% duty trim at tt, Vt sigma 5 mV against 7
 
 * Wire estimates
 cwire_gate_p gate_p VSS 1f
