@@ -39,8 +39,8 @@ MISMATCH_OUT ?= build/mismatch
 mismatch: mismatch-quad mismatch-band
 
 # Run each bench into its own folder, then read every sample's figures
-# A sample that misses a row makes signoff exit non-zero, so its status is ignored
-# and the statistics below fail instead when a sample gave no figure.
+# Ignore the exit status of signoff, which is non-zero whenever a sample misses a row.
+# The statistics fail on their own when a sample printed no figure.
 mismatch-quad:
 	@echo "== quad, 50 samples at tt"
 	-signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j $(JOBS) --out $(MISMATCH_OUT)/quad

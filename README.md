@@ -77,6 +77,12 @@ signed off. Two commands set up a fresh machine and run the work:
 
 One bench at one corner is `make sim BENCH=band CORNER=ss_cold`.
 
+The mismatch spread at tt is measured outside CI by `make mismatch`. It runs quad over 50
+samples and band over 20, each into its own folder under `MISMATCH_OUT` (default
+`build/mismatch`) with `JOBS` cores (default 3), and prints the mean, sigma and worst of
+`iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. The quad part takes about 50 CPU-minutes
+and the band part about 100, and `make mismatch-quad` or `make mismatch-band` runs one of them.
+
 ## Layout of the repository
 
 | Folder | Content |
