@@ -132,3 +132,182 @@ Later cases
        at every corner, rows ``function`` and ``function_typical``
      - Started correctly at every corner from every state tried. ``function`` met at every
        corner
+
+I/Q matching
+------------
+
+The I/Q error of the divide-by-2 pair follows the duty cycle of CK, so its spread over mismatch
+samples comes from every device that moves one CK edge against the next, and from the I and Q
+paths after the divider. The spread was split by block in scratch runs of bench ``quad`` at tt
+with the first eight sign-off seeds. In each run only one block kept its mismatch, and every
+other device was given ``mult=1e12``. In the kit's models ``mult`` appears in the mismatch term
+alone, so this removes the device's draw and leaves its size and the draws of the others as they
+were. The blocks' deviations from the nominal run add almost linearly: their sum came within
+0.03 degrees of the whole sample.
+
+.. list-table:: RMS deviation of ``iq_signed_deg`` over eight seeds, by the block that kept its mismatch
+   :header-rows: 1
+
+   * - Block
+     - First cut (deg)
+     - Divider, mux and buffer back end resized, first six or seven seeds (deg)
+     - This revision (deg)
+   * - ``lo_core`` and ``lo_v2i``
+     - 0.24
+     - not run
+     - 0.26
+   * - ``lo_buffer`` input inverters, coupling, feedback, footers and headers
+     - 0.32
+     - not run
+     - 0.22
+   * - ``lo_buffer`` second inverters
+     - 0.18
+     - not run
+     - 0.10
+   * - ``lo_buffer`` latch and output drivers
+     - 0.18
+     - 0.10
+     - 0.06
+   * - ``lo_div2``, all three instances
+     - 0.26
+     - 0.16
+     - 0.14
+   * - ``lo_mux``
+     - 0.44
+     - 0.15
+     - 0.19
+
+Within the front end, the input inverters ``xn1`` and ``xp1`` carry almost all of it. The
+coupling capacitors, feedback resistors, footers and headers each moved the error by less than
+0.04 degrees in four seeds. The input inverter is self-biased, so its own trip point sets the
+gate's DC level, and an offset between the P and N halves shifts one CK edge against the other.
+
+The devices below were resized. Widths and lengths are in um, and the threshold spreads are the
+kit's Pelgrom terms for one device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 44
+
+   * - Devices
+     - First cut
+     - Now
+     - Reason
+   * - ``lo_buffer`` ``xn1``, ``xp1``
+     - 1.2, 2.6 / 0.15
+     - 2.4, 5.2 / 0.15
+     - Vt sigma from 12.9 and 9.4 mV to 9.1 and 6.6 mV at minimum length, so the edges stay
+       fast
+   * - ``lo_buffer`` ``xcoup``
+     - 3 x 3
+     - 4.24 x 4.24
+     - Twice the area with the inverter gate, so the gate keeps its share of the ring swing
+   * - ``lo_buffer`` ``xft``, ``xhd``
+     - 4, 8 / 0.15
+     - 8, 16 / 0.15
+     - Kept at about three times the inverter they cut off
+   * - ``lo_buffer`` ``xn2``, ``xp2``
+     - 1.3, 2.8 / 0.15
+     - 2.6, 5.6 / 0.15
+     - Fanout from the input inverter kept
+   * - ``lo_buffer`` ``xn4``, ``xp4``
+     - 0.5, 1 / 0.15
+     - 1, 2 / 0.3
+     - Four times the area at the same W/L, so the latch keeps its strength. Vt sigma from 44
+       and 15 mV to 11 and 8 mV
+   * - ``lo_buffer`` ``xn3``, ``xp3``
+     - 3, 5.4 / 0.15
+     - 4.5, 8.1 / 0.15
+     - Drives the doubled divider clock load with the duty trim's ratio
+   * - ``lo_div2`` pass gates
+     - 1.5 / 0.15
+     - 3 / 0.15
+     - Vt sigma from 14 and 12 mV to 8 and 9 mV
+   * - ``lo_div2`` latch inverters
+     - 2.5, 5 / 0.15
+     - 5, 10 / 0.15
+     - Vt sigma from 10 and 7 mV to 6 and 5 mV, and drive for the doubled mux inputs
+   * - ``lo_div2`` keepers
+     - 0.42, 0.84 / 0.15
+     - 0.84, 1.68 / 0.15
+     - Ratio to the pass gate kept, so the start-up skew still wins
+   * - ``lo_mux_leg`` inputs, ``lo_mux_dummy``, FDIV4 input
+     - 2, 1 / 0.15
+     - 4, 2 / 0.15
+     - Vt sigma of the nfet from 20 to 11 mV
+   * - ``lo_mux_leg`` inverter and driver
+     - 1, 2 and 3, 6 / 0.15
+     - 2, 4 and 6, 12 / 0.15
+     - Less spread and a faster edge into the 50 fF pin load
+
+The ring core's dummy loads on stages 1 and 2 (``lo_core_dummy``) copy the buffer's front end and
+must take its new sizes: ``xcoup`` 4.24 x 4.24, ``xn1`` 2.4 / 0.15, ``xp1`` 5.2 / 0.15, ``xen``
+8 / 0.15, ``xenh`` 16 / 0.15, ``xn2`` 2.6 / 0.15 and ``xp2`` 5.6 / 0.15, with junctions drawn as
+in ``lo_buffer``. Until they do, stage 3 carries more load than stages 1 and 2, and the figures
+below come from that state.
+
+The spread over 50 samples at tt was measured for the first cut and for this revision with the
+commands below, each run into its own folder, and read from each sample's log:
+
+.. code-block:: text
+
+   signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j 3 --out /tmp/iq_final50
+   python3 -m lomeas.spread /tmp/iq_final50 quad iq_signed_deg:abs
+
+``make mismatch-quad`` runs the same pair. Worst is the sample of largest magnitude.
+
+.. list-table:: ``iq_signed_deg`` over 50 samples at tt (degrees)
+   :header-rows: 1
+
+   * - Revision
+     - Mean
+     - Sigma
+     - Worst
+     - Samples above 1 degree
+     - Samples above 2 degrees
+   * - First cut
+     - -0.125
+     - 1.029
+     - 2.757
+     - 17
+     - 2
+   * - This revision
+     - -0.051
+     - 0.555
+     - -1.225
+     - 3
+     - 0
+
+The row ``iq_error`` is met in every sample, and the stretch row ``iq_error_stretch`` is missed
+in 3 of them. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
+changed here, is now the largest share in the split above (0.26 degrees), ahead of the buffer's
+input inverters (0.22 degrees). A further step needs better matching of the ring's P and N
+halves, a wider buffer front end with the extra load that it puts on the ring, or a loop that
+corrects the duty cycle of CK, which sizing cannot replace.
+
+The new sizes cost 1.6 mW and lower the frequency of a given code by about 1.2%, from the larger
+input load on stage 3. The other rows that the sizes bear on still hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - First cut
+     - This revision
+   * - ``power`` (mW)
+     - tt
+     - 7.49
+     - 9.13
+   * - ``function`` (ordered cycles)
+     - ss_cold
+     - 7
+     - 8
+   * - ``function`` (ordered cycles)
+     - ff_hot
+     - 16
+     - 16
+   * - ``startup`` (ns)
+     - ss_cold
+     - 6.76
+     - 6.33

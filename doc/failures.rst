@@ -56,3 +56,22 @@ same level, CK and CKB both sat at VDD, and with both latches open the divider r
 The inverters now have a header and a footer, and with EN low their outputs are parked apart,
 so CK rests low and CKB high. The macro then draws 12 nA at tt and 3.1 uA at ff_hot (bench
 ``idle``, row ``idle_current``).
+
+I/Q spread barely moved by the divider and the mux
+--------------------------------------------------
+
+Doubling every device of the dividers and the mux, and giving the buffer's latch four times its
+area, halved those blocks' share of the I/Q spread. Over the first 16 mismatch samples at tt the
+sigma of ``iq_signed_deg`` still fell only from 0.98 to 0.88 degrees, because the buffer's input
+inverters set most of it. The input inverters were then doubled as well, with the blocks copied
+from them.
+
+Buffer front end at a longer channel
+------------------------------------
+
+The buffer's input and second inverters were first given twice the gate area at the same W/L
+(1.41 times the width and a length of 0.21 um), with twice the coupling capacitance. The front
+end's share of the I/Q error grew by about half instead of falling by 1.41 in the same eight
+seeds, and the sigma rose from 0.74 to 0.85 degrees. The longer devices drive ``first_p`` and
+``first_n`` more slowly, so every offset after them moves the edge further. The inverters are
+now twice as wide at 0.15 um, which gave 0.51 degrees in the same seeds.
