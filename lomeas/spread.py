@@ -93,6 +93,8 @@ def main(argv=None):
         print("WORST is abs (largest magnitude), min or max", file=sys.stderr)
         return 2
     out, bench, words = argv[0], argv[1], argv[2:]
+
+    # Collect every sample's value of each figure
     try:
         requests = [parse_request(word) for word in words]
         folders = sample_folders(out, bench)
@@ -105,6 +107,8 @@ def main(argv=None):
     except (OSError, MeasureError) as error:
         print(f"error: spread: {error}", file=sys.stderr)
         return 1
+
+    # Print one row per figure
     print(f"{'figure':<20} {'samples':>7} {'mean':>11} {'sigma':>11} {'worst':>11}")
     for name, mean, sigma, extreme in table:
         print(f"{name:<20} {len(folders):>7} {mean:>11.4g} {sigma:>11.4g} {extreme:>11.4g}")
