@@ -244,7 +244,10 @@ The ring core's dummy loads on stages 1 and 2 (``lo_core_dummy``) copy the buffe
 must take its new sizes: ``xcoup`` 4.24 x 4.24, ``xn1`` 2.4 / 0.15, ``xp1`` 5.2 / 0.15, ``xen``
 8 / 0.15, ``xenh`` 16 / 0.15, ``xn2`` 2.6 / 0.15 and ``xp2`` 5.6 / 0.15, with junctions drawn as
 in ``lo_buffer``. Until they do, stage 3 carries more load than stages 1 and 2, and the figures
-below come from that state.
+below come from that state. In a scratch run of the first three samples with those sizes in
+``lo_core_dummy``, the I/Q error moved by less than 0.01 degrees and the frequency of a code fell
+by a further 2.3%, so the band plan must allow about 3.4% less frequency than the first cut in
+all.
 
 The spread over 50 samples at tt was measured for the first cut and for this revision with the
 commands below, each run into its own folder, and read from each sample's log:
@@ -286,7 +289,8 @@ halves, a wider buffer front end with the extra load that it puts on the ring, o
 corrects the duty cycle of CK, which sizing cannot replace.
 
 The new sizes cost 1.6 mW and lower the frequency of a given code by about 1.2%, from the larger
-input load on stage 3. The other rows that the sizes bear on still hold:
+input load on stage 3. The wider devices leak more, and the idle current at ff_hot doubles. The
+other rows that the sizes bear on still hold:
 
 .. list-table::
    :header-rows: 1
@@ -299,6 +303,10 @@ input load on stage 3. The other rows that the sizes bear on still hold:
      - tt
      - 7.49
      - 9.13
+   * - ``function_typical`` (ordered cycles)
+     - tt
+     - 11
+     - 11
    * - ``function`` (ordered cycles)
      - ss_cold
      - 7
@@ -311,3 +319,7 @@ input load on stage 3. The other rows that the sizes bear on still hold:
      - ss_cold
      - 6.76
      - 6.33
+   * - ``idle_current`` (uA)
+     - ff_hot
+     - 3.10
+     - 6.72
