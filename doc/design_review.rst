@@ -142,8 +142,8 @@ paths after the divider. The spread was split by block in scratch runs of bench 
 with the first eight sign-off seeds. In each run only one block kept its mismatch, and every
 other device was given ``mult=1e12``. In the kit's models ``mult`` appears in the mismatch term
 alone, so this removes the device's draw and leaves its size and the draws of the others as they
-were. The blocks' deviations from the nominal run add almost linearly: their sum came within
-0.03 degrees of the whole sample.
+were. The blocks' deviations from the nominal run add almost linearly, and in the three samples
+checked their sum came within 0.03 degrees of the whole sample.
 
 .. list-table:: RMS deviation of ``iq_signed_deg`` over eight seeds, by the block that kept its mismatch
    :header-rows: 1
@@ -257,7 +257,8 @@ commands below, each run into its own folder, and read from each sample's log:
    signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j 3 --out /tmp/iq_final50
    python3 -m lomeas.spread /tmp/iq_final50 quad iq_signed_deg:abs
 
-``make mismatch-quad`` runs the same pair. Worst is the sample of largest magnitude.
+``make mismatch-quad`` runs the same pair into ``MISMATCH_OUT``. Worst is the sample of largest
+magnitude.
 
 .. list-table:: ``iq_signed_deg`` over 50 samples at tt (degrees)
    :header-rows: 1
