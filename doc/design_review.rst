@@ -313,6 +313,14 @@ other rows that the sizes bear on still hold:
      - 7
      - 8
    * - ``function`` (ordered cycles)
+     - ss_hot
+     - 9
+     - 8
+   * - ``function`` (ordered cycles)
+     - ff_cold
+     - 13
+     - 14
+   * - ``function`` (ordered cycles)
      - ff_hot
      - 16
      - 16
