@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit layout signoff pending sim clean spread crossed
+.PHONY: all main test unit layout signoff pending sim mismatch mismatch-quad mismatch-band clean spread crossed
 
 all: main
 
@@ -39,6 +39,25 @@ pending:
 # One bench at one corner: make sim BENCH=band CORNER=ss_cold
 sim: layout
 	signoff sim signoff/ringlo.toml $(BENCH) --corner $(CORNER)
+
+# Mismatch spread at typical, outside CI: make mismatch JOBS=3 MISMATCH_OUT=/tmp/ringlo_mismatch
+JOBS ?= 3
+MISMATCH_OUT ?= build/mismatch
+
+mismatch: mismatch-quad mismatch-band
+
+# Run each bench into its own folder, then read every sample's figures
+# Ignore the exit status of signoff, which is non-zero whenever a sample misses a row.
+# The statistics fail on their own when a sample printed no figure.
+mismatch-quad:
+	@echo "== quad, 50 samples at tt"
+	-signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j $(JOBS) --out $(MISMATCH_OUT)/quad
+	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/quad quad iq_signed_deg:abs
+
+mismatch-band:
+	@echo "== band, 20 samples at tt"
+	-signoff sim signoff/ringlo.toml band --corner tt --samples 20 -j $(JOBS) --out $(MISMATCH_OUT)/band
+	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/band band step_min_mhz:min overlap_min_pct:min
 
 clean:
 	rm -rf build spec
