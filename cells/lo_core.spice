@@ -29,14 +29,14 @@ cwn ON VSS 4f $ wire estimate
 
 * Input load copy of the buffer front end
 .subckt lo_core_dummy A EN ENB VDD VSS
-xcoup A gate sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ same as the buffer coupling cap
-xn1 first gate foot VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ same as the buffer input inverter
-xp1 first gate head VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ same as the buffer input inverter
+xcoup A gate sky130_fd_pr__cap_mim_m3_1 w=4.24 l=4.24 $ same as the buffer coupling cap
+xn1 first gate foot VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ same as the buffer input inverter
+xp1 first gate head VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ same as the buffer input inverter
 xfb first gate VSS sky130_fd_pr__res_high_po w=0.35 l=30 $ same self-bias as the buffer
-xen foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same enable footer as the buffer
-xenh head ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same enable header as the buffer
-xn2 VSS first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ gate load of the second inverter
-xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ gate load of the second inverter
+xen foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same enable footer as the buffer
+xenh head ENB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same enable header as the buffer
+xn2 VSS first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ gate load of the second inverter
+xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ gate load of the second inverter
 cwg gate VSS 1f $ wire estimate
 cwf first VSS 1f $ wire estimate
 cwt foot VSS 1f $ wire estimate

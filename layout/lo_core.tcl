@@ -33,16 +33,16 @@ set pull_up_w 0.42
 set pull_up_l 0.5
 
 # Buffer input copy
-set copy_cap 3
+set copy_cap 4.24
 set copy_nfet sky130_fd_pr__nfet_01v8_lvt
-set copy_n1_w 1.2
-set copy_p1_w 2.6
-set copy_n2_w 1.3
-set copy_p2_w 2.8
+set copy_n1_w 2.4
+set copy_p1_w 5.2
+set copy_n2_w 2.6
+set copy_p2_w 5.6
 set copy_res_w 0.35
 set copy_res_l 30
-set footer_w 4
-set header_w 8
+set footer_w 8
+set header_w 16
 
 # Track pitches in internal units of 5 nm
 set track_pitch 300
