@@ -3,11 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and had only the
 specification and the plan. The table keeps each fault they showed, with its failing case, the
-fix and the test or run that now covers it. A second set of cases was found later by reading the
-plan and the specification, and a third came up while the divider was designed. Figures in the
-last column come from the schematic, in the sign-off run named in each row (``signoff run
-signoff/ringlo.toml``, the CI run of this revision, at the corners tt, ss_cold, ss_hot, ff_cold
-and ff_hot).
+fix and the test or run that now covers it. After the first cut was measured, the band plan
+was revised and reviewed a second time (cases 11 to 15). Three more cases came up in design work
+(cases 16 to 18). Figures in the last column come from the schematic, in the sign-off run named
+in each row (``signoff run signoff/ringlo.toml``, the CI run of this revision, at the corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot), unless the row names another run.
 
 Faults in the plan
 ------------------
@@ -91,8 +91,8 @@ Faults in the plan
      - Bench ``chain`` at ss_cold and ss_hot
      - ``function`` met at every corner, 7 ordered cycles at ss_cold and 9 at ss_hot
 
-Later cases
------------
+Second review of the band plan
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +105,59 @@ Later cases
      - Test or run
      - Result
    * - 11
+     - The band ratio B and the step r0 move with the capacitor corner, so one B and r0 for all
+       corners does not close the plan
+     - critical
+     - Inequalities taken per corner, r0 at the slow corner with capacitors high, B at the fast
+       corner with capacitors low
+     - Bench ``band`` prints ``r0``, ``band_ratio`` (B at 0.9 V), ``span0_pct`` and
+       ``span15_pct`` at every corner
+     - @CASE11@
+   * - 12
+     - A source follower cannot put a copy of the ring rail across its resistor
+     - critical
+     - A copy of the ring source held at VR across res_high_po by a loop, or a replica with
+       partial tracking
+     - Bench ``v2i_dc`` prints the fixed leg's gate, X, the mirror's Vds margin, the fixed
+       current and the stand-in rail at 0.9 V at every corner. Attempts in the design failures
+       document
+     - Not fixed in the landed circuit, which keeps the first cut's V2I. @CASE12@ Seven
+       attempts are recorded, the best (an integrating tracking loop) reached S0 = 1.57 in a
+       study run but failed start-up and bandwidth
+   * - 13
+     - The fine span goes as 1/VR and cannot stay in its window
+     - major
+     - Tuning step as a fixed share of the fixed current
+     - Bench ``band`` prints ``span0_pct`` at every corner
+     - Not fixed. @CASE13@
+   * - 14
+     - The passive floor left out the resistor's temperature coefficient
+     - minor
+     - Floor recomputed, ss_hot and ff_cold named as the extreme corners for coverage
+     - ``make spread`` (table below), before the redesign and for the tracking attempt
+     - The resistor corner moves the frequency by -8% and +8% and temperature by -2% and +6% on
+       the first cut. With the tracking loop, temperature turned the right way (hot slower)
+   * - 15
+     - Above S0 of 1.89 no tuning shape can help
+     - minor
+     - S0 below 1.89 as a hard ceiling
+     - Bench ``band``, ``f0_hi_ghz`` at every corner
+     - @CASE15@
+
+Cases from design work
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 20 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 16
      - Capacitor units switched on while the ring runs float near VDD, so the unit adds almost
        no capacitance and calibration picks a wrong code
      - major
@@ -113,7 +166,7 @@ Later cases
      - Bench ``band_step``, row ``band_step``: codes 7 and 8 reached while running, against a
        start at that code
      - Error at most 0.005% (ff_hot), against one code step of about 3%
-   * - 12
+   * - 17
      - Nothing holds VTUNE at band centre during calibration, so the chosen band may not reach
        the target
      - major
@@ -122,7 +175,7 @@ Later cases
        datasheet's port table
      - ``cal_bench``, not built yet (pending ``lo_cal``)
      - Not run
-   * - 13
+   * - 18
      - A master-slave divider with symmetric keepers can hold I = IB and Q = QB from power-up
        (seen at ss_hot after a supply ramp from all nodes at 0), although the plan's review
        found the start-up order sound
@@ -132,6 +185,220 @@ Later cases
        at every corner, rows ``function`` and ``function_typical``
      - Started correctly at every corner from every state tried. ``function`` met at every
        corner
+
+Spread breakdown
+----------------
+
+``make spread`` moves one factor at a time away from tt and runs bench ``spread`` (V2I, core,
+buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
+The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
+script builds its model header itself from the kit's parameter files, with the sign-off's own
+simulator settings. The first table is this revision's circuit, which keeps the first cut's V2I
+(run of ``make spread`` on this revision, schematic).
+
+.. list-table:: One factor at a time, this revision (schematic)
+   :header-rows: 1
+
+   * - Factor
+     - f(0, 1.3 V) GHz
+     - f(15, 0.5 V) GHz
+     - Ring current at code 0, mA
+     - VR at code 0, V
+   * - typical
+     - 2.359
+     - 1.396
+     - 2.042
+     - 1.422
+   * - process ss
+     - 2.199
+     - 1.304
+     - 1.962
+     - 1.476
+   * - process ff
+     - 2.475
+     - 1.468
+     - 2.081
+     - 1.363
+   * - resistor high
+     - 2.164
+     - 1.294
+     - 1.844
+     - 1.383
+   * - resistor low
+     - 2.559
+     - 1.507
+     - 2.260
+     - 1.463
+   * - capacitor high
+     - 2.346
+     - 1.222
+     - 2.043
+     - 1.421
+   * - capacitor low
+     - 2.391
+     - 1.587
+     - 2.040
+     - 1.424
+   * - supply 1.62 V
+     - 2.083
+     - 1.212
+     - 1.664
+     - 1.349
+   * - supply 1.98 V
+     - 2.646
+     - 1.597
+     - 2.454
+     - 1.496
+   * - -40 C
+     - 2.320
+     - 1.337
+     - 1.993
+     - 1.453
+   * - 85 C
+     - 2.499
+     - 1.512
+     - 2.225
+     - 1.428
+
+The supply is the largest term on the first cut (the frequency moves by -12% and +12%), then the
+resistor (-8% and +8%) and the process (-7% and +5%). The bias follows the supply and does not
+cancel the ring's own spread. The second table is the integrating tracking loop of the design
+failures document (attempt 7, with its integrator to VSS), which is not landed. It was run with
+the same script on a scratch copy of the V2I, schematic.
+
+.. list-table:: One factor at a time, tracking V2I, not landed (schematic, scratch run)
+   :header-rows: 1
+
+   * - Factor
+     - f(0, 1.3 V) GHz
+     - f(15, 0.5 V) GHz
+     - Ring current at code 0, mA
+     - VR at code 0, V
+   * - typical
+     - 2.094
+     - 1.277
+     - 1.801
+     - 1.370
+   * - process ss
+     - 2.074
+     - 1.257
+     - 1.860
+     - 1.450
+   * - process ff
+     - 2.066
+     - 1.280
+     - 1.713
+     - 1.291
+   * - resistor high
+     - 1.831
+     - 1.145
+     - 1.554
+     - 1.321
+   * - resistor low
+     - 2.411
+     - 1.445
+     - 2.127
+     - 1.432
+   * - capacitor high
+     - 2.078
+     - 1.116
+     - 1.798
+     - 1.369
+   * - capacitor low
+     - 2.134
+     - 1.455
+     - 1.803
+     - 1.372
+   * - supply 1.62 V
+     - 1.991
+     - 1.194
+     - 1.619
+     - 1.334
+   * - supply 1.98 V
+     - 2.097
+     - 1.319
+     - 1.889
+     - 1.387
+   * - -40 C
+     - 2.195
+     - 1.309
+     - 1.900
+     - 1.433
+   * - 85 C
+     - 1.973
+     - 1.222
+     - 1.700
+     - 1.313
+
+With the ring current following VR over R, the process and the supply drop out to within 1% and
+5%, temperature turns the way the resistor goes (hot slower), and the resistor corner is left as
+the largest term, as the plan's floor predicts.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest benches once at six corners that the specification's
+ranges allow besides the locked ones (``studies/crossed.toml``). The schematic of this revision
+was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner
+     - V2I loop margin (deg)
+     - X at 1.3 V (V)
+     - Start-up (ns)
+     - Ordered cycles
+     - Idle current (uA)
+     - Held
+   * - ss, res and cap low, 1.62 V, -40 C
+     - 54.4
+     - 1.02
+     - 5.28
+     - 9
+     - 0.0004
+     - yes
+   * - ss, res and cap low, 1.62 V, 85 C
+     - 102.7
+     - 1.25
+     - 4.50
+     - 10
+     - 0.026
+     - yes
+   * - ff, res and cap high, 1.98 V, -40 C
+     - 66.9
+     - 1.65
+     - 4.42
+     - 11
+     - 0.003
+     - yes
+   * - ff, res and cap high, 1.98 V, 85 C
+     - no unity crossing
+     - 1.78
+     - 3.96
+     - 13
+     - 3.10
+     - V2I loop no
+   * - ff, res and cap low, 1.62 V, 85 C
+     - 125.1
+     - 1.29
+     - 3.84
+     - 11
+     - 1.51
+     - yes
+   * - ss, res and cap high, 1.98 V, -40 C
+     - 64.5
+     - 1.63
+     - 4.87
+     - 9
+     - 0.0009
+     - yes
+
+Every block held except the V2I's mirror loop at ff, 1.98 V and 85 C with high passives, where,
+as at the locked ff_hot corner, the mirror input runs in triode and the loop gain stays below
+unity. It stands in the pending list with the locked corner's row. The saturation margins of both
+V2I legs stayed above 320 mV at every crossed corner.
 
 I/Q matching
 ------------
@@ -241,13 +508,12 @@ kit's Pelgrom terms for one device.
      - Less spread and a faster edge into the 50 fF pin load
 
 The ring core's dummy loads on stages 1 and 2 (``lo_core_dummy``) copy the buffer's front end and
-must take its new sizes: ``xcoup`` 4.24 x 4.24, ``xn1`` 2.4 / 0.15, ``xp1`` 5.2 / 0.15, ``xen``
-8 / 0.15, ``xenh`` 16 / 0.15, ``xn2`` 2.6 / 0.15 and ``xp2`` 5.6 / 0.15, with junctions drawn as
-in ``lo_buffer``. Until they do, stage 3 carries more load than stages 1 and 2, and the figures
-below come from that state. In a scratch run of the first three samples with those sizes in
-``lo_core_dummy``, the I/Q error moved by less than 0.01 degrees and the frequency of a code fell
-by a further 2.3%, so the band plan must allow about 3.4% less frequency than the first cut in
-all.
+have taken its new sizes, so that the three stages carry equal loads again. The 50-sample figures
+below were taken before that change, with stage 3 more heavily loaded than stages 1 and 2. In a
+scratch run of the first three samples with the new dummy sizes, the I/Q error moved by less than
+0.01 degrees and the frequency of a code fell by a further 2.3%, about 3.4% below the first cut
+in all. ``make mismatch`` on this revision gives the figures in the table that follows the
+50-sample one.
 
 The spread over 50 samples at tt was measured for the first cut and for this revision with the
 commands below, each run into its own folder, and read from each sample's log:
