@@ -81,7 +81,18 @@ The mismatch spread at tt is measured outside CI by `make mismatch`. It runs qua
 samples and band over 20, each into its own folder under `MISMATCH_OUT` (default
 `build/mismatch`) with `JOBS` cores (default 3), and prints the mean, sigma and worst of
 `iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. The quad part takes about 50 CPU-minutes
-and the band part about 100, and `make mismatch-quad` or `make mismatch-band` runs one of them.
+and the band part about 50, and `make mismatch-quad` or `make mismatch-band` runs one of them.
+
+Two more studies run outside CI. `make spread` moves one factor at a time away from typical
+(process, resistor corner, capacitor corner, supply, temperature) and prints the band edges, the
+ring current and the rail for each. `make crossed` runs each block's shortest benches at six
+corners that cross transistors against passives and supply against temperature. Their results
+are in `doc/design_review.rst`.
+
+The drawn core is checked on its own by `signoff run signoff/lo_core.toml` (DRC, LVS against the
+schematic less its wire estimates, and a free-running bench on the extracted netlist). The model
+configuration `signoff/ringlo.toml` still simulates the core's schematic, because the drawn core
+runs at about 63% of its frequency, as the pending list explains.
 
 ## Layout of the repository
 
@@ -90,6 +101,7 @@ and the band part about 100, and `make mismatch-quad` or `make mismatch-band` ru
 | `cells/` | One SPICE file per block (`lo_v2i`, `lo_core`, `lo_buffer`, `lo_div2`, `lo_mux`) and `lo_top`, wiring only |
 | `benches/` | ngspice decks, one per figure group |
 | `layout/` | Magic script that draws `lo_core` from the PDK's device generators into `build/layout/` (`make layout`) |
+| `studies/` | Design studies outside CI: the spread breakdown and the crossed corners |
 | `lomeas/` | Measurement scripts that the benches call after a run |
 | `signoff/` | The sign-off configuration, its locked limits and the pending list |
 | `tests/` | Unit tests of the measurements, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
