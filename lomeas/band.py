@@ -17,20 +17,24 @@ _RAIL = re.compile(r"^rail\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 RAIL_CODES = (0, 15)
 
 
+def _lines(text, word, pattern):
+    """Code, tune and the remaining numbers of every line of the log that starts with word."""
+    for line in text.splitlines():
+        if not line.startswith(word):
+            continue
+        match = pattern.match(line.strip())
+        try:
+            if not match:
+                raise ValueError
+            yield int(match[1]), float(match[2]), [float(value) for value in match.groups()[2:]]
+        except ValueError as error:
+            raise MeasureError(f"garbled {word} line: {line.strip()!r}") from error
+
+
 def read_points(text):
     """Frequency in GHz for each (code, tune) from 'point code vt t_first t_last t_window_end' lines."""
     table = {}
-    for line in text.splitlines():
-        if not line.startswith("point"):
-            continue
-        match = _POINT.match(line.strip())
-        if not match:
-            raise MeasureError(f"garbled point line: {line.strip()!r}")
-        try:
-            code, tune = int(match[1]), float(match[2])
-            first, last, end = (float(value) for value in match.group(3, 4, 5))
-        except ValueError as error:
-            raise MeasureError(f"garbled point line: {line.strip()!r}") from error
+    for code, tune, (first, last, end) in _lines(text, "point", _POINT):
         if first <= 0 or last <= first or last > end:
             raise MeasureError(f"code {code} at {tune} V: the ring gave no {PERIODS} full periods in its window")
         table[(code, tune)] = PERIODS / (last - first) / 1e9
@@ -43,16 +47,7 @@ def read_points(text):
 def read_rails(text):
     """Ring current in mA and rail in V at codes 0 and 15, from 'rail code vt current rail' lines."""
     rails = {}
-    for line in text.splitlines():
-        if not line.startswith("rail"):
-            continue
-        match = _RAIL.match(line.strip())
-        if not match:
-            raise MeasureError(f"garbled rail line: {line.strip()!r}")
-        try:
-            code, current, rail = int(match[1]), float(match[3]), float(match[4])
-        except ValueError as error:
-            raise MeasureError(f"garbled rail line: {line.strip()!r}") from error
+    for code, _, (current, rail) in _lines(text, "rail", _RAIL):
         if current <= 0 or rail <= 0:
             raise MeasureError(f"code {code}: the ring current or rail measure failed")
         rails[code] = (1e3 * current, rail)
