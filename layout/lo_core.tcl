@@ -43,6 +43,7 @@ set copy_res_w 0.35
 set copy_res_l 30
 set footer_w 8
 set header_w 16
+set copy_finger_w 2.8
 
 # Track pitches in internal units of 5 nm
 set track_pitch 300
@@ -201,6 +202,15 @@ proc fingers {total} {
     return [expr {max(1, int(round($total / $finger_w)))}]
 }
 
+# Split a copy device into the fewest fingers no wider than the copy's finger, each on the 10 nm grid.
+# The copy row's height sets the copy's width along the ring lines, so its fingers stay short.
+proc copy_fingers {total} {
+    global copy_finger_w
+    set count [expr {int(ceil(double($total) / $copy_finger_w - 1e-9))}]
+    while {abs(double($total) * 100 / $count - round(double($total) * 100 / $count)) > 1e-6} { incr count }
+    return $count
+}
+
 proc mos {name model w l nf} {
     make_device $name $model w [expr {$w / $nf}] l $l nf $nf topc 1 botc 0 min_allc 0 viagl 100 viagr 100
 }
@@ -222,12 +232,12 @@ mos hold sky130_fd_pr__nfet_01v8 $hold_w 0.15 1
 mos switch sky130_fd_pr__nfet_01v8 $switch_w 0.15 1
 mos pull_down sky130_fd_pr__nfet_01v8 $pull_down_w 0.15 1
 mos pull_up sky130_fd_pr__pfet_01v8 $pull_up_w $pull_up_l 1
-mos copy_n1 $copy_nfet $copy_n1_w 0.15 1
-mos copy_p1 sky130_fd_pr__pfet_01v8 $copy_p1_w 0.15 1
-mos copy_n2 $copy_nfet $copy_n2_w 0.15 1
-mos copy_p2 sky130_fd_pr__pfet_01v8 $copy_p2_w 0.15 1
-mos footer sky130_fd_pr__nfet_01v8 $footer_w 0.15 [fingers $footer_w]
-mos header sky130_fd_pr__pfet_01v8 $header_w 0.15 [fingers $header_w]
+mos copy_n1 $copy_nfet $copy_n1_w 0.15 [copy_fingers $copy_n1_w]
+mos copy_p1 sky130_fd_pr__pfet_01v8 $copy_p1_w 0.15 [copy_fingers $copy_p1_w]
+mos copy_n2 $copy_nfet $copy_n2_w 0.15 [copy_fingers $copy_n2_w]
+mos copy_p2 sky130_fd_pr__pfet_01v8 $copy_p2_w 0.15 [copy_fingers $copy_p2_w]
+mos footer sky130_fd_pr__nfet_01v8 $footer_w 0.15 [copy_fingers $footer_w]
+mos header sky130_fd_pr__pfet_01v8 $header_w 0.15 [copy_fingers $header_w]
 make_device unit_cap sky130_fd_pr__cap_mim_m3_1 w $unit_cap l $unit_cap wmin $unit_cap lmin $unit_cap
 make_device copy_cap sky130_fd_pr__cap_mim_m3_1 w $copy_cap l $copy_cap
 make_device decap sky130_fd_pr__cap_mim_m3_1 w $decap_side l $decap_side
@@ -895,18 +905,27 @@ set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy b
 set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
 set copy_y [expr {$ring_y(N1) + 400 - $copy_low}]
 set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
+
+# Set where the bias cell's tracks turn up, left of the copies
+foreach net {VSS VDD EN ENB VR} index {0 1 2 3 4} {
+    set link_x($net) [expr {$bias_x - 300 - $index * 200}]
+}
+
 # Choose the order and places of the copies, each drop as far left as its neighbour and its own
 # line allow. The longest extension of a ring line counts four times over the sum of them all.
+# No copy starts left of the floor, because the bias cell's tracks rise to the left of it.
 set copy_pitch [expr {$copy_width + 900}]
+set copy_floor [expr {$link_x(VSS) + 42 + 400 - [dict get $copy bottom]}]
 foreach net $copy_nets {
     set xs [lsort -integer [dict get $ring_taps $net]]
     set span($net) [list [lindex $xs 0] [lindex $xs end]]
 }
 set lowest [tcl::mathfunc::min {*}[lmap net $copy_nets {lindex $span($net) 0}]]
 set highest [tcl::mathfunc::max {*}[lmap net $copy_nets {lindex $span($net) 1}]]
+set first_drop [expr {max($lowest - 3 * $copy_pitch, $copy_floor + $port_v + 420)}]
 set best_cost 1e18
 foreach order [permutations $copy_nets] {
-    for {set start [expr {$lowest - 3 * $copy_pitch}]} {$start <= $highest} {incr start 100} {
+    for {set start $first_drop} {$start <= $highest} {incr start 100} {
         set drop $start
         set total 0
         set longest 0
@@ -1000,7 +1019,6 @@ for {set code 0} {$code < 15} {incr code} {
 set copy_top [expr {$copy_y + $copy_high}]
 foreach net {VSS VDD EN ENB VR} index {0 1 2 3 4} {
     set link_y($net) [expr {$copy_top + 300 + $index * 240}]
-    set link_x($net) [expr {$bias_x - 300 - $index * 200}]
     set y [expr {$bias_y + [track $bias $net]}]
     hline metal4 $y $link_x($net) $bias_x 34
     via3 $link_x($net) $y
