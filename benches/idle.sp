@@ -32,6 +32,12 @@ xlqp lo_qp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xlqn lo_qn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xff fdiv4 0 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 
+* Seed the dividers' latches resolved. Without a seed the operating point can rest a latch at
+* its metastable point, which noise resolves at once in silicon but a transient never does.
+.nodeset v(xlo.xdiv2.mi)=0 v(xlo.xdiv2.mib)={vdd} v(xlo.xdiv2.sq)=0 v(xlo.xdiv2.sqb)={vdd}
+.nodeset v(xlo.xdiv4.mi)=0 v(xlo.xdiv4.mib)={vdd} v(xlo.xdiv4.sq)=0 v(xlo.xdiv4.sqb)={vdd}
+.nodeset v(xlo.xdivq.mi)=0 v(xlo.xdivq.mib)={vdd} v(xlo.xdivq.sq)=0 v(xlo.xdivq.sqb)={vdd}
+
 .save i(vmacro)
 .tran 10p 20n
 

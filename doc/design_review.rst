@@ -512,8 +512,8 @@ have taken its new sizes, so that the three stages carry equal loads again. The 
 below were taken before that change, with stage 3 more heavily loaded than stages 1 and 2. In a
 scratch run of the first three samples with the new dummy sizes, the I/Q error moved by less than
 0.01 degrees and the frequency of a code fell by a further 2.3%, about 3.4% below the first cut
-in all. ``make mismatch`` on this revision gives the figures in the table that follows the
-50-sample one.
+in all. The last line of the table below is ``make mismatch JOBS=4`` on this revision, with the
+copies matched.
 
 The spread over 50 samples at tt was measured for the first cut and for this revision with the
 commands below, each run into its own folder, and read from each sample's log:
@@ -541,10 +541,16 @@ magnitude.
      - 2.757
      - 17
      - 2
-   * - This revision
+   * - Resized, core copies not yet matched
      - -0.051
      - 0.555
      - -1.225
+     - 3
+     - 0
+   * - This revision (``make mismatch``)
+     - -0.051
+     - 0.545
+     - -1.202
      - 3
      - 0
 

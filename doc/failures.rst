@@ -147,3 +147,14 @@ With the drawn core in the model benches, no band reaches 1.9 GHz at tt, so the 
 not be measured. Raising the fixed leg's current to 0.65 mA gave 1.65 GHz at code 1. The model
 configuration therefore still simulates the schematic with its estimates, and the drawn core is
 signed off on its own.
+
+Idle current from a metastable latch
+------------------------------------
+
+After the divider was resized for matching, the idle bench gave 18 uA at ss_cold, against 0.4 nA
+before. The operating point had rested the slave latch of the divider on Q2 at its metastable
+point (both sides near 0.73 V), and a transient with EN low never moves it, so its inverters
+conducted. In silicon, noise resolves such a latch at once. The idle bench now seeds every
+divider latch resolved with ``.nodeset``, and gives 0.4 nA at ss_cold and 6.4 uA at ff_hot. A
+power-up ramp was tried first, but the unit plates' weak pull-ups were still charging 80 ns later,
+so it measured a settling current and not leakage.
