@@ -32,7 +32,7 @@ Faults in the plan
      - Bench ``v2i_dc`` at every corner, rows ``v2i_fixed_saturation`` and ``v2i_node_x``.
        Bench ``band`` at ss_cold and ff_hot
      - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The
-       ring current still spreads from 1.50 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 3
+       ring current still spreads from 1.56 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 3
    * - 2
      - Tuning leg leaves saturation inside 0.5 to 1.3 V (flat gain above 0.9 V at ss_cold)
      - major
@@ -45,20 +45,22 @@ Faults in the plan
      - critical
      - Spread budgeted apart for codes 0 and 15, supply removed from the fixed leg
      - Bench ``band`` prints S0 and S15 (``f0_hi_ghz``, ``f15_lo_ghz``) at every corner
-     - Not closed. S0 = 3.31 / 1.78 = 1.86 and S15 = 2.23 / 0.88 = 2.53 (``f0_hi_ghz`` at ff_hot over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
+     - Not closed. S0 = 3.15 / 1.70 = 1.85 and S15 = 2.17 / 0.87 = 2.49 (``f0_hi_ghz`` at ff_hot
+       over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
    * - 4
      - Top and gain budget closes at one point only
      - major
      - The tuning budget is a set of inequalities. The model checks them from block runs
      - Bench ``band`` rows ``kvco_max`` and coverage at ff. The model check is not built yet
-     - ``kvco_max`` met, 307 MHz/V at ff_cold. The top at ff_hot is 3.31 GHz, inside the 3.6 GHz count limit
+     - ``kvco_max`` met, 276 MHz/V at ff_cold. The top at ff_hot is 3.15 GHz, inside the 3.6 GHz
+       count limit
    * - 5
      - VBP cannot settle within the start-up time, and its pole is low
      - major
      - Ring source at L = 0.5 um (192 um wide, about 0.9 pF on VBP), VBP driven by the follower
      - Bench ``startup`` prints VBP, VR and buffer settling apart. Bench ``v2i_ac``, row
        ``v2i_bandwidth`` (above 20 MHz)
-     - VBP settles within 1% in 2.4 to 6.8 ns and VR within 5% in 2.4 to 5.3 ns, and the buffer output is steady after 3.0 to 6.8 ns (ss_cold). Bandwidth at least 380 MHz (ss_hot)
+     - VBP settles within 1% in 2.4 to 6.8 ns and VR within 5% in 2.5 to 5.4 ns, and the buffer output is steady after 3.0 to 6.9 ns (ss_cold). Bandwidth at least 380 MHz (ss_hot)
    * - 6
      - FDIV4 at 1.0 GHz fails timing at slow corners
      - major
@@ -83,13 +85,15 @@ Faults in the plan
      - Power at tt only, every bench listed, each run logs its CPU time
      - Every deck ends with ``rusage time``, and ``make signoff`` logs the CPU time of each
        configuration
-     - One whole CI run took 1392 s for the spec checks and 230 s for the fault on 8 cores, 167 CPU-minutes in all
+     - The whole CI run of this revision took 3310 s of user and 23 s of system CPU time (56
+       CPU-minutes) and 8.6 minutes on 8 cores, with the band bench's internal step held to 10 ps.
+       The first cut took 167 CPU-minutes
    * - 10
      - Chain bench switches MODE too early for a slow start
      - minor
      - MODE switches at 40 ns, windows open 25 ns and 55 ns after the start
      - Bench ``chain`` at ss_cold and ss_hot
-     - ``function`` met at every corner, 7 ordered cycles at ss_cold and 9 at ss_hot
+     - ``function`` met at every corner, 8 ordered cycles at ss_cold and at ss_hot
 
 Second review of the band plan
 ------------------------------
@@ -112,7 +116,7 @@ Second review of the band plan
        corner with capacitors low
      - Bench ``band`` prints ``r0``, ``band_ratio`` (B at 0.9 V), ``span0_pct`` and
        ``span15_pct`` at every corner
-     - @CASE11@
+     - At the slow corners r0 is 1.060 (ss_cold) and 1.054 (ss_hot). B at 0.9 V is 1.37 (ff_cold) and 1.42 (ff_hot) against 1.54 at tt. The fine span at code 0 is below r0 - 1 + 0.5% at both slow corners (6.2% against 6.5% at ss_cold, 4.2% against 5.9% at ss_hot), so the plan does not close there
    * - 12
      - A source follower cannot put a copy of the ring rail across its resistor
      - critical
@@ -121,7 +125,7 @@ Second review of the band plan
      - Bench ``v2i_dc`` prints the fixed leg's gate, X, the mirror's Vds margin, the fixed
        current and the stand-in rail at 0.9 V at every corner. Attempts in the design failures
        document
-     - Not fixed in the landed circuit, which keeps the first cut's V2I. @CASE12@ Seven
+     - Not fixed in the landed circuit, which keeps the first cut's V2I. At 1.62 V and -40 C (ss_cold) the fixed leg's gate sits at 1.36 V, X at 1.12 V, and the mirror input has 211 mV of Vds above its Vdsat. The fixed current falls from 0.285 mA (tt) to 0.251 mA there, while the ring's rail in the band bench stays at 1.40 V, so the fixed current follows none of the rail's shift and moves with the supply instead. Seven
        attempts are recorded, the best (an integrating tracking loop) reached S0 = 1.57 in a
        study run but failed start-up and bandwidth
    * - 13
@@ -129,7 +133,7 @@ Second review of the band plan
      - major
      - Tuning step as a fixed share of the fixed current
      - Bench ``band`` prints ``span0_pct`` at every corner
-     - Not fixed. @CASE13@
+     - Not fixed. The fine span at code 0 is 7.4% at tt, 6.2% at ss_cold, 4.2% at ss_hot, 8.4% at ff_cold and 2.6% at ff_hot. s at ff_cold over s at ss_hot is 2.0, against 1.2 in the plan
    * - 14
      - The passive floor left out the resistor's temperature coefficient
      - minor
@@ -142,7 +146,7 @@ Second review of the band plan
      - minor
      - S0 below 1.89 as a hard ceiling
      - Bench ``band``, ``f0_hi_ghz`` at every corner
-     - @CASE15@
+     - ``f0_hi_ghz`` is 3.15 GHz at ff_hot over 1.70 GHz at ss_cold, S0 = 1.85, and 2.72 GHz at ff_cold over 1.74 GHz at ss_hot. Both are below the 1.89 ceiling, and the highest top is inside the 3.6 GHz limit of the counter
 
 Cases from design work
 ----------------------
@@ -553,6 +557,28 @@ magnitude.
      - -1.202
      - 3
      - 0
+
+The band part of the same target, ``band`` over 20 samples at tt (``make mismatch JOBS=4`` on
+this revision), gives:
+
+.. list-table:: Band figures over 20 samples at tt
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst
+   * - ``step_min_mhz`` (MHz)
+     - 25.81
+     - 0.48
+     - 24.44
+   * - ``overlap_min_pct`` (%)
+     - 40.95
+     - 1.27
+     - 37.88
+
+Monotonicity and overlap therefore hold with margin at tt: the worst step is 24 MHz against 0,
+and the worst overlap 38% of a fine span against 15%.
 
 The row ``iq_error`` is met in every sample, and the stretch row ``iq_error_stretch`` is missed
 in 3 of them. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not

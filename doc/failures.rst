@@ -139,7 +139,8 @@ long metal-4 tracks, each bank was one row of 15 units 80 um long, and the buffe
 sat far from the stages. Narrower, wider-spaced tracks brought the nodes to 47 to 58 fF
 (1.07 GHz). The present drawing places each bank as two dense MIM columns with the unit
 transistors between them, right under its stage, draws the stages in local metal, and puts the
-copies beside the stages. Its nodes carry 32 to 34 fF and it runs at 1.25 GHz. About 13 fF a
+copies beside the stages. Its nodes carry 32 to 35 fF and, with the larger buffer copies that came
+later, it runs at 1.20 GHz. About 13 fF a
 node cannot be removed by wiring: the MIM top contacts couple into their own bottom plates, and
 the stage transistors' drain and source strips couple to each other.
 
