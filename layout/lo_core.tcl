@@ -248,6 +248,18 @@ make_device copy_res sky130_fd_pr__res_high_po_0p35 w $copy_res_w l $copy_res_l
 proc hline {layer y x1 x2 half} { rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] }
 proc vline {layer x y1 y2 half} { rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 }
 
+# Source and drain strap heights of a placed device
+# With more than one finger the source strap sits a quarter width below the centre and the
+# drain strap a quarter width above it.
+proc strip_rows {t} {
+    set centre [dict get $t centre]
+    set width [dict get $t width]
+    if {[llength [dict get $t strips]] == 2} {
+        return [list $centre $centre]
+    }
+    return [list [expr {$centre - $width / 4}] [expr {$centre + $width / 4}]]
+}
+
 # Find the terminals of a device placed upright at (x, y)
 proc terminals {name x y} {
     global devices
@@ -317,15 +329,7 @@ proc build_row {cell specs tracks {pitch 160} {ends {}}} {
 
         set t [terminals $name $x 0]
         set xs [dict get $t strips]
-        set centre [dict get $t centre]
-        set width [dict get $t width]
-        if {[llength $xs] == 2} {
-            set ys $centre
-            set yd $centre
-        } else {
-            set ys [expr {$centre - $width / 4}]
-            set yd [expr {$centre + $width / 4}]
-        }
+        lassign [strip_rows $t] ys yd
 
         # Wire the gate
         set gates [dict get $t gates]
@@ -638,15 +642,7 @@ proc build_stage {} {
             }
             set t [terminals $name $x $y]
             set strips [dict get $t strips]
-            set centre [dict get $t centre]
-            set height [dict get $t width]
-            if {[llength $strips] == 2} {
-                set ys $centre
-                set yd $centre
-            } else {
-                set ys [expr {$centre - $height / 4}]
-                set yd [expr {$centre + $height / 4}]
-            }
+            lassign [strip_rows $t] ys yd
 
             # Drop the sources straight onto the strap, which keeps them clear of the drains
             set strap [expr {$row eq "p" ? $p_bottom + 71 : $n_bottom + 71}]
