@@ -139,8 +139,8 @@ Second review of the band plan
      - minor
      - Floor recomputed, ss_hot and ff_cold named as the extreme corners for coverage
      - ``make spread`` (table below), before the redesign and for the tracking attempt
-     - The resistor corner moves the frequency by -8% and +8% and temperature by -2% and +6% on
-       the first cut. With the tracking loop, temperature turned the right way (hot slower)
+     - The resistor corner moves the frequency by -8% and +9% and temperature by -2% and +6% on
+       this revision. With the tracking loop, temperature turned the right way (hot slower)
    * - 15
      - Above S0 of 1.89 no tuning shape can help
      - minor
@@ -209,63 +209,63 @@ simulator settings. The first table is this revision's circuit, which keeps the 
      - Ring current at code 0, mA
      - VR at code 0, V
    * - typical
-     - 2.359
-     - 1.396
+     - 2.249
+     - 1.364
      - 2.042
      - 1.422
    * - process ss
-     - 2.199
-     - 1.304
+     - 2.105
+     - 1.278
      - 1.962
      - 1.476
    * - process ff
-     - 2.475
-     - 1.468
+     - 2.354
+     - 1.433
      - 2.081
      - 1.363
    * - resistor high
-     - 2.164
-     - 1.294
+     - 2.060
+     - 1.264
      - 1.844
      - 1.383
    * - resistor low
-     - 2.559
-     - 1.507
-     - 2.260
-     - 1.463
+     - 2.445
+     - 1.475
+     - 2.261
+     - 1.462
    * - capacitor high
-     - 2.346
-     - 1.222
+     - 2.234
+     - 1.198
      - 2.043
      - 1.421
    * - capacitor low
-     - 2.391
-     - 1.587
+     - 2.284
+     - 1.547
      - 2.040
      - 1.424
    * - supply 1.62 V
-     - 2.083
-     - 1.212
+     - 1.991
+     - 1.188
      - 1.664
-     - 1.349
+     - 1.348
    * - supply 1.98 V
-     - 2.646
-     - 1.597
+     - 2.519
+     - 1.558
      - 2.454
      - 1.496
    * - -40 C
-     - 2.320
-     - 1.337
-     - 1.993
+     - 2.210
+     - 1.308
+     - 1.992
      - 1.453
    * - 85 C
-     - 2.499
-     - 1.512
+     - 2.386
+     - 1.477
      - 2.225
      - 1.428
 
-The supply is the largest term on the first cut (the frequency moves by -12% and +12%), then the
-resistor (-8% and +8%) and the process (-7% and +5%). The bias follows the supply and does not
+The supply is the largest term on the first cut's bias (the frequency moves by -11% and +12%), then
+the resistor (-8% and +9%) and the process (-6% and +5%). The bias follows the supply and does not
 cancel the ring's own spread. The second table is the integrating tracking loop of the design
 failures document (attempt 7, with its integrator to VSS), which is not landed. It was run with
 the same script on a scratch copy of the V2I, schematic.

@@ -7,6 +7,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lomeas.spread import read_figures  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech" / "combined"
@@ -31,7 +34,6 @@ FACTORS = [
 FIGURES = ("f0_ghz", "f15_ghz", "i0_ma", "i15_ma", "vr0_v", "vr15_v")
 # Same simulator settings as the sign-off's own runs on this kit
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def header(process, res, cap, vdd, temp):
@@ -67,11 +69,8 @@ def run(name, moves, folder):
     (work / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True)
     (work / "run.log").write_text(result.stdout + result.stderr)
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in FIGURES:
-            values[match[1]] = float(match[2])
+    printed = read_figures(result.stdout)
+    values = {name: printed[name] for name in FIGURES if name in printed}
     missing = [figure for figure in FIGURES if figure not in values]
     if result.returncode or missing:
         raise RuntimeError(f"{name}: ngspice exit {result.returncode}, missing {missing}, see {work}/run.log")
