@@ -24,7 +24,8 @@ xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
-* The internal step is held to 20 ps, a hundredth of the shortest period, to save time.
+* Hold the internal step to 10 ps, about a thirtieth of the shortest period, to save time. A
+* 20 ps limit moved the fine-tune gain by 5%, because KVCO is a difference of two frequencies.
 .save v(ck) v(vr) @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id]
 .tran 5p 24.5n 0 10p
 
