@@ -65,6 +65,27 @@ on the pending list. The stretch row for I/Q error holds in the eight samples of
 `make mismatch` finds 3 of 50 samples above 1 degree (worst 1.20 degrees, sigma 0.54). The band curves and a start-up are plotted in `doc/band.png` and
 `doc/startup.png`, and the datasheet is `doc/datasheet.rst`.
 
+### On the extracted core
+
+The table above is the schematic. The figures below come from the drawn core's extracted netlist
+(capacitance only) with every other block as schematic, in `signoff sim` runs outside CI with the
+core's layout key added to a copy of `signoff/ringlo.toml`. In that copy the band bench read the
+core's supply pin for its current figures, because the extracted netlist renumbers the source.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Code 0 at 1.3 V (GHz) | 1.519 | no value | 1.156 | 1.982 | 2.255 |
+| Code 15 at 0.5 V (GHz) | 1.103 | no value | 0.790 | 1.514 | 1.780 |
+| Range holding 1.80 GHz (GHz) | none | none | none | 1.514 to 1.982 | 1.780 to 2.255 |
+| KVCO, smallest to largest (MHz/V) | 81 to 125 | no value | 38 to 71 | 144 to 197 | 52 to 73 |
+| Start-up (ns) | 4.60 | 7.54 | 6.15 | 3.50 | 3.25 |
+
+At ss_cold the ring ran below 0.6 GHz at code 4 and 0.5 V, too slow for three periods in the
+bench's window, so no band figure is given there. Over 8 mismatch samples at tt the smallest step
+is 13.6 MHz and the smallest overlap 67.8% of a fine span. The drawn core's wiring takes about
+35% of the frequency, so it misses the band plan further than the schematic does, as the pending
+list says.
+
 ## Set-up
 
 You need ngspice 45 on PATH, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the
