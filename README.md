@@ -82,9 +82,9 @@ core's supply pin for its current figures, because the extracted netlist renumbe
 
 At ss_cold the ring ran below 0.6 GHz at code 4 and 0.5 V, too slow for three periods in the
 bench's window, so no band figure is given there. Over 8 mismatch samples at tt the smallest step
-is 13.6 MHz and the smallest overlap 67.8% of a fine span. The drawn core's wiring takes about
-35% of the frequency, so it misses the band plan further than the schematic does, as the pending
-list says.
+is 13.6 MHz and the smallest overlap 67.8% of a fine span. The drawn core's wiring takes about a
+third of the frequency (1.52 against 2.24 GHz at tt, code 0 and 1.3 V), so it misses the band plan
+further than the schematic does, as the pending list says.
 
 ## Set-up
 
