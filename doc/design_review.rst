@@ -85,8 +85,8 @@ Faults in the plan
      - Power at tt only, every bench listed, each run logs its CPU time
      - Every deck ends with ``rusage time``, and ``make signoff`` logs the CPU time of each
        configuration
-     - The whole CI run of this revision, on a clean clone, took 3204 s of user and 22 s of system
-       CPU time (54 CPU-minutes) and 8.3 minutes on 8 cores, with the band bench's internal step
+     - The whole CI run of this revision, on a clean clone, took 3914 s of user and 30 s of system
+       CPU time (66 CPU-minutes) and 10.5 minutes on 8 cores, with the band bench's internal step
        held to 10 ps. The first cut took 167 CPU-minutes
    * - 10
      - Chain bench switches MODE too early for a slow start
