@@ -7,10 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from lomeas.spread import read_figures  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech" / "combined"
 CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
@@ -48,7 +48,7 @@ def header(process, res, cap, vdd, temp):
               f".include {MODELS}/corners/{process}/specialized_cells.spice",
               f".include {MODELS}/rescap/res_typical__cap_typical.spice",
               f".include {MODELS}/rescap/res_typical__cap_typical__lin.spice",
-              f".include {CELLS}", f".temp {temp}", f".param vdd={vdd}", ".option num_threads=1"]
+              f".include {CELLS}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 
