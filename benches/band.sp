@@ -20,13 +20,15 @@ xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
 * V2I, core, buffer, and the divider as the buffer's load
 xv2i vtune en vbp vdd 0 lo_v2i
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd 0 lo_core
+* The ring source's own supply pin, read for the ring current
+vring vdd vddr 0
+xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vddr vdd 0 lo_core
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
 * Hold the internal step to 10 ps, about a thirtieth of the shortest period, to save time. A
 * 20 ps limit moved the fine-tune gain by 5%, because KVCO is a difference of two frequencies.
-.save v(ck) v(vr) @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id]
+.save v(ck) v(vr) i(vring)
 .tran 5p 24.5n 0 10p
 
 .control
@@ -55,7 +57,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   * Ring current and rail at mid tune
   let iring = -1
   let vrail = -1
-  meas tran iring avg @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id] from=13n to=18n
+  meas tran iring avg i(vring) from=13n to=18n
   meas tran vrail avg v(vr) from=13n to=18n
   echo "rail $code 0.9 $&iring $&vrail"
   destroy all

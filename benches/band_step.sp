@@ -19,7 +19,7 @@ vtune vts 0 0.9
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
 xv2i vtune en vbp vdd 0 lo_v2i
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd 0 lo_core
+xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd vdd 0 lo_core
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 

@@ -22,10 +22,10 @@ xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code}
 
 * Rail bias: a diode at the source's length, a sixteenth of its width, fed through poly
-xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=7.25 ps=7.25
+xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15.6 l=0.5 nf=3 ad=2.26 as=2.26 pd=9.4 ps=9.4
 xrb vbp 0 0 sky130_fd_pr__res_high_po w=0.69 l=9
 
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd 0 lo_core
+xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd vdd 0 lo_core
 xlp p vdd 0 front
 xln n vdd 0 front
 

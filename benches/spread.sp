@@ -19,11 +19,13 @@ vtune vts 0 {vt}
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
 xv2i vtune en vbp vdd 0 lo_v2i
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd 0 lo_core
+* The ring source's own supply pin, read for the ring current
+vring vdd vddr 0
+xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vddr vdd 0 lo_core
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
-.save v(ck) v(vr) @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id]
+.save v(ck) v(vr) i(vring)
 .tran 5p 22n
 
 .control
@@ -44,7 +46,7 @@ foreach code 0 15
   let vrail = -1
   meas tran ta when v(ck)=vhalf rise=1 td=17n
   meas tran tb when v(ck)=vhalf rise=4 td=17n
-  meas tran iring avg @m.xcore.xsrc.msky130_fd_pr__pfet_01v8[id] from=17n to=22n
+  meas tran iring avg i(vring) from=17n to=22n
   meas tran vrail avg v(vr) from=17n to=22n
   if ta > 0 and tb > ta and vrail > 0
     let f_ghz = 3 / (tb - ta) / 1e9

@@ -14,11 +14,11 @@ xrin vt vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 xv vtune en vbp vdd 0 lo_v2i
 
 * ring current source as drawn in the core
-xcore vrm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116
+xcore vrm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=36.25 pd=150 ps=150
 vcore vrm vr 0
 
-* The ring is stood in for by a resistor that puts VR near 1.3 V at tt. The mirror loop does not include VR.
-xring vr 0 0 sky130_fd_pr__res_high_po w=5.73 l=11.5
+* The ring is stood in for by a resistor that puts VR near 1.45 V at tt. The mirror loop does not include VR.
+xring vr 0 0 sky130_fd_pr__res_high_po w=5.73 l=8.6
 
 .save i(vcore)
 

@@ -14,10 +14,10 @@ xrin vt vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 xv vtune en vbp vdd 0 lo_v2i
 
 * ring current source as drawn in the core
-xcore vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116
+xcore vr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=36.25 pd=150 ps=150
 
-* The ring is stood in for by a resistor that puts VR near 1.3 V at tt. The mirror loop does not include VR.
-xring vr 0 0 sky130_fd_pr__res_high_po w=5.73 l=11.5
+* The ring is stood in for by a resistor that puts VR near 1.45 V at tt. The mirror loop does not include VR.
+xring vr 0 0 sky130_fd_pr__res_high_po w=5.73 l=8.6
 
 * Break the loop across the cell's break resistor xrb, which carries no DC current.
 * vinj shorts it, so the loop passes only through vinj (x on the return side, fg on the forward side).

@@ -9,22 +9,18 @@ xpda PA B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 
 xpdb PB B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the plates at VSS when on
 xpua PA B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, keeps the off switch reverse biased
 xpub PB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, keeps the off switch reverse biased
-cwa PA VSS 0.2f $ wire estimate
-cwb PB VSS 0.2f $ wire estimate
 .ends lo_core_unit
 
 * One delay stage with latch
 .subckt lo_core_stage IP IN OP ON VR VSS
-xnp OP IP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=7.16 ps=7.16 $ drive sets VR near 1.3 V at 1.8 mA
+xnp OP IP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=7.16 ps=7.16 $ with lvt, carries 2.4 mA at a VR near 1.45 V
 xpp OP IP VR VR sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=14.32 ps=14.32 $ twice the nfet for equal edges
-xnn ON IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=7.16 ps=7.16 $ twin of xnp
+xnn ON IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=7.16 ps=7.16 $ twin of xnp
 xpn ON IN VR VR sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=14.32 ps=14.32 $ twin of xpp
-xnlp OP ON VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of the drive, holds P and N apart
-xplp OP ON VR VR sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the drive, holds P and N apart
-xnln ON OP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xnlp
-xpln ON OP VR VR sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of xplp
-cwp OP VSS 4f $ wire estimate
-cwn ON VSS 4f $ wire estimate
+xnlp OP ON VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the drive: holds P and N apart, slows the ring least
+xplp OP ON VR VR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ an eighth of the drive, as xnlp
+xnln ON OP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twin of xnlp
+xpln ON OP VR VR sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twin of xplp
 .ends lo_core_stage
 
 * Input load copy of the buffer front end
@@ -37,19 +33,16 @@ xen foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 
 xenh head ENB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same enable header as the buffer
 xn2 VSS first VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ gate load of the second inverter
 xp2 VDD first VDD VDD sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ gate load of the second inverter
-cwg gate VSS 1f $ wire estimate
-cwf first VSS 1f $ wire estimate
-cwt foot VSS 1f $ wire estimate
-cwh head VSS 1f $ wire estimate
 .ends lo_core_dummy
 
 * Core: current source, ring, banks
-.subckt lo_core VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 P N VR VDD VSS
+.subckt lo_core VBP EN BAND0 BAND1 BAND2 BAND3 BAND4 BAND5 BAND6 BAND7 BAND8 BAND9 BAND10 BAND11 BAND12 BAND13 BAND14 P N VR VDDR VDD VSS
 
 * Ring supply
-xsrc VR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.8 as=27.8 pd=116 ps=116 $ 1.6 mA at tt with VBP near 0.45 V, 0.9 pF on VBP
+* The source has its own supply pin, tied to VDD at the macro's top, so that a bench reads the
+* ring current at that pin.
+xsrc VR VBP VDDR VDDR sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=50 ad=36.25 as=36.25 pd=150 ps=150 $ 2.4 mA at tt, enough to reach 2.1 GHz with the drawn wiring
 xdec VR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.9 pF, rail ripple below 50 mV
-cwr VR VSS 10f $ wire estimate
 
 * Enable hold
 xeni ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ static inverter, no speed needed
@@ -62,7 +55,6 @@ xvroff VR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xdetn HOLD VR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong, trips near 0.6 V of rail
 xdetp HOLD VR VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA with the pfet half on
 xhold P1 HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ beats the stage-1 pfet below 0.6 V of rail
-cwh HOLD VSS 1f $ wire estimate
 
 * Three inverting stages
 x1 P N P1 N1 VR VSS lo_core_stage

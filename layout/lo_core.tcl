@@ -1,19 +1,19 @@
 # Drawn ring core
 
 # Ring stage sizes (um)
-set ring_nfet sky130_fd_pr__nfet_01v8
+set ring_nfet sky130_fd_pr__nfet_01v8_lvt
 set ring_pfet sky130_fd_pr__pfet_01v8
 set ring_l 0.15
 set finger_w 4.0
 set drive_nw 8
 set drive_pw 16
-set latch_nw 2
-set latch_pw 4
+set latch_nw 1
+set latch_pw 2
 
 # Rail source and decoupling
-set source_w 192
+set source_w 250
 set source_l 0.5
-set source_nf 48
+set source_nf 50
 set decap_side 30
 
 # Enable and hold devices
@@ -727,7 +727,7 @@ proc build_stage {} {
     dict set ports bank_OP [list [lindex $line_x 1] $bottom]
     dict set ports bank_ON [list [lindex $line_x 4] $bottom]
     return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports \
-        lines $line_x n_bottom $n_bottom]
+        lines $line_x n_bottom $n_bottom pads $spans]
 }
 set stage [build_stage]
 puts "stage: [dict get $stage width] wide, [expr {[dict get $stage top] - [dict get $stage bottom]}] tall"
@@ -785,7 +785,7 @@ set bias [build_row lo_core_bias [list \
     {VSS VDD EN ENB VR HOLD} $track_pitch]
 
 # Rail source
-set source [build_row lo_core_source [list [list source VBP VDD VR VDD]] {VDD VR VBP}]
+set source [build_row lo_core_source [list [list source VBP VDDR VR VDDR]] {VDDR VR VBP}]
 
 # Core
 puts "assembling lo_core"
@@ -876,6 +876,15 @@ via1 $hold_drain $y v v
 hline metal2 $y [expr {$hold_drain - 26}] [expr {$op_x + 38}] 26
 via2 $op_x $y h
 vline metal3 $op_x [expr {$y - 38}] [expr {$stage_y + [dict get $stage top]}] 30
+
+# Fill the line to the pads' width up to any pad of the stage's own that is nearer than the
+# metal 3 spacing, so that no notch is left between the two
+foreach pad_y [dict get $stage pads 1] {
+    set pad_y [expr {$stage_y + $pad_y}]
+    if {$pad_y != $y && abs($pad_y - $y) < 76 + 60} {
+        rect metal3 [expr {$op_x - 38}] [expr {min($y, $pad_y)}] [expr {$op_x + 38}] [expr {max($y, $pad_y)}]
+    }
+}
 
 # Place the bias cell and bring its hold line over to the gate
 set bias_right [expr {[dict get $bias right]}]
@@ -1048,12 +1057,13 @@ foreach net $ring_nets {
 set source_x [expr {$line(EN) + 800}]
 set source_y [expr {$stage_y - [dict get $source bottom]}]
 put lo_core_source $source_x $source_y
-foreach net {VDD VR} {
+foreach net {VR} {
     set y [expr {$source_y + [track $source $net]}]
     hline metal4 $y $line($net) $source_x 34
     tap $net $line($net) $y
 }
 set vbp_y [expr {$source_y + [track $source VBP]}]
+set vddr_y [expr {$source_y + [track $source VDDR]}]
 
 # Turn the decoupling cap half a turn so that its bottom plate tab faces the lines
 lassign [dict get $devices(decap) plate] decap_x1 decap_y1 decap_x2 decap_y2
@@ -1086,7 +1096,9 @@ for {set code 0} {$code < 15} {incr code} {
 foreach net {P N} {
     label_at $net metal4 [expr {[lindex [lsort -integer [dict get $ring_taps $net]] 0] - 20}] $ring_y($net)
 }
-foreach net {VR VDD VSS} {
+label_at VR metal3 $line(VR) [lindex [lsort -integer [dict get $reach VR]] 0]
+label_at VDDR metal4 [expr {$source_x + 100}] $vddr_y
+foreach net {VDD VSS} {
     label_at $net metal3 $line($net) [lindex [lsort -integer [dict get $reach $net]] 0]
 }
 
