@@ -18,13 +18,9 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn core from its generator script, and its LVS reference
-# The reference is the core's schematic less its wire estimates, which are ideal capacitors that
-# the drawn core replaces.
+# Drawn core from its generator script
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
-	mkdir -p build/layout
-	sed -e '/^cw/d' cells/lo_core.spice > build/layout/lo_core.lvs.spice
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
@@ -63,9 +59,10 @@ clean:
 	rm -rf build spec
 
 # Spread breakdown, one factor at a time, outside CI
-spread:
+spread: layout
+	signoff extract signoff/lo_core.toml lo_core
 	$(PYTHON) studies/spread.py
 
 # Crossed corners, outside CI
-crossed:
+crossed: layout
 	signoff sim studies/crossed.toml v2i_dc v2i_loop startup chain idle -j 4 --out build/crossed

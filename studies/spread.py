@@ -13,6 +13,7 @@ from lomeas.spread import read_figures  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 MODELS = KIT / "libs.tech" / "combined"
+EXTRACTED = ROOT / "build" / "extracted" / "lo_core.spice"
 CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TYPICAL = {"process": "tt", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 27}
 
@@ -52,11 +53,20 @@ def header(process, res, cap, vdd, temp):
     return "\n".join(lines) + "\n"
 
 
+def source(included):
+    """A bench's include as an absolute path, with the drawn core's extracted netlist for its schematic."""
+    path = (ROOT / "benches" / included).resolve()
+    if path == ROOT / "cells" / "lo_core.spice":
+        path = EXTRACTED
+        if not path.exists():
+            raise FileNotFoundError(f"{path} is missing: run signoff extract signoff/lo_core.toml lo_core")
+    return path
+
+
 def deck(bench, settings):
     """The bench with the kit header and absolute paths to the project's cells."""
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
-    body = [re.sub(r'^\.include "(.*)"', lambda m: f'.include "{(ROOT / "benches" / m[1]).resolve()}"', line)
-            for line in body]
+    body = [re.sub(r'^\.include "(.*)"', lambda m: f'.include "{source(m[1])}"', line) for line in body]
     return "\n".join([title, header(**settings), *body]) + "\n"
 
 
