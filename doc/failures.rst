@@ -144,10 +144,21 @@ later, it runs at 1.20 GHz. About 13 fF a
 node cannot be removed by wiring: the MIM top contacts couple into their own bottom plates, and
 the stage transistors' drain and source strips couple to each other.
 
-With the drawn core in the model benches, no band reaches 1.9 GHz at tt, so the power row could
-not be measured. Raising the fixed leg's current to 0.65 mA gave 1.65 GHz at code 1. The model
-configuration therefore still simulates the schematic with its estimates, and the drawn core is
-signed off on its own.
+With the drawn core in the model benches, no band reached 1.9 GHz at tt, so the power row could
+not be measured. Raising the fixed leg's current to 0.65 mA gave 1.65 GHz at code 1.
+
+A sweep of the ring nodes' wire estimate on the schematic (bench ``core_free``, tt, code 0) gave
+1.76, 1.59, 1.45 and 1.26 GHz at 4, 12, 20 and 34 fF, so the period grows by about 7.7 ps for
+each femtofarad against about 70 fF of the stage's own load. Wiring alone could not win back
+the difference, because a third of the drawn node is fixed (see above). Three changes, each run
+alone at 34 fF, gave 1.56 GHz for a source 30% wider, 1.41 GHz for lvt drive nfets and 1.44 GHz
+for latches of an eighth of the drive instead of a quarter, and 1.96 GHz together. The lvt
+nfets give more current at the same rail, and the weaker latch loads each node less. The
+core now has all three (source 250 um, 2.4 mA at tt), and the drawn core runs at 1.55 GHz at tt
+and code 0 in ``core_free`` (1.20 GHz before). In the band bench on the extracted netlist the VCO
+spans 1.46 to 2.11 GHz at tt, and the power is 10.5 mW. The model configuration now simulates the
+extracted core in every bench that holds it, and the core's schematic no longer carries wire
+estimates.
 
 Idle current from a metastable latch
 ------------------------------------

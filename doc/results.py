@@ -26,6 +26,15 @@ def load(key):
 CORNERS = tuple(corner["name"] for corner in load("corner"))
 
 
+def holds_core(bench):
+    """Whether a bench's deck holds the core, which the sign-off simulates as its extracted netlist."""
+    for entry in load("bench"):
+        if entry["name"] == bench and "deck" in entry:
+            deck = (ROOT / entry["deck"]).read_text()
+            return re.search(r"\blo_(core|top)\b", deck) is not None
+    return False
+
+
 def limit(row):
     parts = []
     if "min" in row:
@@ -81,7 +90,8 @@ def table(folder):
                 by_corner[corner] = printed(folder, row["figure"], corner) or "none"
         cells = [cell(by_corner.get(corner, "")) if corner in judged else "" for corner in CORNERS]
         state = status.get(row["about"], "not run")
-        state = re.sub(r"\bmet on the schematic\b", "met (schematic)", state)
+        source = "extracted core" if holds_core(row["figure"].split(".")[0]) else "schematic"
+        state = re.sub(r"\b(met|missed) on the schematic\b", rf"\1 ({source})", state)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit(row)} | " + " | ".join(cells) + f" | {worst} | {state} |")
     return "\n".join(lines)
