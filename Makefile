@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit layout signoff pending sim mismatch mismatch-quad mismatch-band clean spread crossed
+.PHONY: all main test unit layout signoff pending sim mismatch mismatch-quad mismatch-band clean spread crossed unit-mismatch
 
 all: main
 
@@ -18,9 +18,10 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn core from its generator script
+# Drawn core from its generator script, and its extracted netlist for the model's own runs
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
+	signoff extract signoff/lo_core.toml lo_core
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \
@@ -60,8 +61,11 @@ clean:
 
 # Spread breakdown, one factor at a time, outside CI
 spread: layout
-	signoff extract signoff/lo_core.toml lo_core
 	$(PYTHON) studies/spread.py
+
+# Thermometer and binary banks under the kit's unit mismatch, outside CI
+unit-mismatch: layout
+	$(PYTHON) studies/unit_mismatch.py
 
 # Crossed corners, outside CI
 crossed: layout

@@ -20,6 +20,24 @@ def mode_cycles(time, waves, clock, start, stop, ratio, vdd):
     return ordered_cycles(i_edges, q_edges, period)
 
 
+def mode_figures(time, waves, start, stop, vdd):
+    """VCO frequency, output frequency and mean I-to-Q lag inside one window."""
+    window = (time >= start) & (time <= stop)
+    clock_edges = crossings(time[window], waves["ck"][window], vdd / 2, 1)
+    if len(clock_edges) < 3:
+        raise MeasureError(f"the VCO clock has {len(clock_edges)} edges between {start:.3g} and {stop:.3g} s")
+    i_edges, q_edges = edges_in(time, waves, start, stop)
+    if len(i_edges) < 3:
+        raise MeasureError(f"only {len(i_edges)} I edges between {start:.3g} and {stop:.3g} s")
+    lags = []
+    for first, second in zip(i_edges[:-1], i_edges[1:]):
+        inside = q_edges[(q_edges >= first) & (q_edges < second)]
+        if len(inside) == 1:
+            lags.append(360 * (inside[0] - first) / (second - first))
+    lag = float(np.mean(lags)) if lags else float("nan")
+    return 1 / float(np.median(np.diff(clock_edges))), 1 / float(np.median(np.diff(i_edges))), lag
+
+
 def main(argv=None):
     """Print iq_cycles, the fewer of the divide-by-2 and divide-by-4 windows."""
     argv = sys.argv[1:] if argv is None else argv
@@ -34,6 +52,17 @@ def main(argv=None):
     except (ValueError, MeasureError) as problem:
         print(f"error: chain: {problem}", file=sys.stderr)
         return 1
+    for mode, start, stop in (("div2", start2, stop2), ("div4", start4, stop4)):
+        try:
+            f_vco, f_out, lag = mode_figures(time, waves, start, stop, vdd)
+        except MeasureError as problem:
+            print(f"{mode}: no frequency or phase, {problem}")
+            continue
+        print(f"{mode}: VCO {1e-9 * f_vco:.4f} GHz, output {1e-6 * f_out:.2f} MHz, Q lags I by {lag:.2f} deg")
+        print(f"vco_{mode}_ghz = {1e-9 * f_vco:.6g}")
+        print(f"f_{mode}_mhz = {1e-6 * f_out:.6g}")
+        if lag == lag:
+            print(f"iq_lag_{mode}_deg = {lag:.6g}")
     print(f"cycles_div2 = {by2}")
     print(f"cycles_div4 = {by4}")
     print(f"iq_cycles = {min(by2, by4)}")

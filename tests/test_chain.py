@@ -42,3 +42,16 @@ def test_mode_stuck_at_div2_counts_nothing(tmp_path, capsys):
 
 def test_missing_file_fails(tmp_path):
     assert chain.main([str(tmp_path / "none.txt"), "1.8", "0", "1", "2", "3"]) == 1
+
+
+def test_frequencies_and_lag_printed(tmp_path, capsys):
+    time, waves = chain_waves(2e9, lag2=80, lag4=100)
+    assert run(tmp_path, time, waves) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert abs(float(figures["vco_div2_ghz"]) - 2.0) < 0.01
+    assert abs(float(figures["vco_div4_ghz"]) - 2.0) < 0.01
+    assert abs(float(figures["f_div2_mhz"]) - 1000) < 5
+    assert abs(float(figures["f_div4_mhz"]) - 500) < 3
+    assert abs(float(figures["iq_lag_div2_deg"]) - 80) < 1
+    assert abs(float(figures["iq_lag_div4_deg"]) - 100) < 1
