@@ -6,7 +6,8 @@ the 433 MHz band in divide-by-4 mode, from one ring VCO running at 1.70 to 1.90 
 on SKY130 from nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, and runs from
 one supply of 1.62 to 1.98 V at -40 to 85 C. Every figure below comes from ngspice 45 and names
 its run. The core is drawn, and its figures come from its extracted layout, with the other blocks
-as schematics. No figure comes from the model, which is not built yet.
+as schematics. The phase-noise figures and the band tables of the calibration testbench come
+from the model (see the model's own document, ``doc/model.rst``).
 
 Operation
 ---------
@@ -44,10 +45,19 @@ buffer output.
 Band selection and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The band code is chosen at start-up by counting FDIV4 against a reference window. While the
-count runs, the PLL must open its loop and hold VTUNE at 0.9 V, settled before ``start`` and held
-until ``done``. A count taken at another voltage picks a band whose centre is not where the PLL
-will tune. The calibration logic is not built yet.
+The band code is chosen at start-up by ``lo_cal``, which counts FDIV4 against a window of 256
+cycles of the 32 MHz reference and searches for the code whose count is nearest ``target``.
+While the count runs, the PLL must open its loop and hold VTUNE at 0.9 V, settled before
+``start`` and held until ``done``. A count taken at another voltage picks a band whose centre is
+not where the PLL will tune.
+
+To calibrate, you set ``target`` to the wanted VCO frequency times 8 us over 8 (for example
+1800 for 1.8 GHz) and ``reach`` to the fine tune's reach in counts, hold VTUNE at 0.9 V, and
+pulse ``start`` for one reference cycle. ``busy`` falls and ``done`` rises after four or five
+windows, at most 41 us, with the code on ``code`` and ``band``. ``out_of_range`` tells you that
+the target lies beyond the end band by more than ``reach``, and ``error`` that FDIV4 gave fewer
+than 256 counts in a window. The logic, its testbench and its timing are described in
+``doc/calibration.rst``.
 
 Ports
 -----
@@ -121,12 +131,41 @@ Blocks
      - Tristate-inverter mux and two-stage driver per output, FDIV4 driver, gate-load copies on
        I4B, Q4 and Q4B
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - VTUNE
+     - 0.5 to 1.3 V, 0.9 V during calibration
+   * - Reference clock of ``lo_cal``
+     - 32 MHz
+   * - Load on each LO output
+     - 50 fF
+   * - Corners simulated
+     - tt (1.8 V, 27 C), ss with resistors and capacitors high at 1.62 V and -40 and 85 C (ss_cold,
+       ss_hot), ff with resistors and capacitors low at 1.98 V and -40 and 85 C (ff_cold, ff_hot)
+
 Performance
 -----------
 
-The table of results in ``README.md`` holds every row at every corner, from the CI run of this
-revision. Every bench that holds the core simulates its extracted netlist (capacitance only), and
-the other blocks are schematics with estimated wire loads. The plots below come from the same run.
+The table holds every row of the specification and of the project's own configuration at
+every corner, from the sign-off run of this revision (``signoff run signoff/ringlo.toml``, the
+CI run). Every bench that holds the core simulates its extracted netlist (capacitance only), and
+the other blocks are schematics with estimated wire loads. The rows ``phase_noise`` and
+``model_agreement`` come from the model bench, ``cal_*`` from the calibration bench and flow. A
+row that is not met stands in ``signoff/pending`` with its reason. The table and the plots below
+are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
+
+.. results: made by doc/results.py
+.. end of results
 
 .. figure:: band.png
 
@@ -135,6 +174,16 @@ the other blocks are schematics with estimated wire loads. The plots below come 
 .. figure:: startup.png
 
    Start-up at tt, code 0 (extracted core, bench ``startup`` of the sign-off run).
+
+.. figure:: iq_error.png
+
+   I/Q error of each mismatch sample at tt, divide-by-2 at 900 MHz, with the limit (2 degrees)
+   and the stretch goal (1 degree) (extracted core, bench ``quad`` of the sign-off run).
+
+.. figure:: phase_noise.png
+
+   Phase-noise estimate at the divide-by-2 output (model, bench ``model`` of the sign-off run).
+   The estimate is made at 1 MHz and carried to other offsets at -20 dB per decade.
 
 Drawn core
 ----------
@@ -209,7 +258,8 @@ Benches
      - I/Q phase error from the differential crossings after 15 ns
    * - chain
      - Whole chain at code 0 and 1.3 V, EN at 1 ns, MODE from 0 to 1 at 40 ns
-     - Ordered I/Q cycles at the divided VCO rate in 26 to 40 ns and 56 to 76 ns
+     - Ordered I/Q cycles at the divided VCO rate in 26 to 40 ns and 56 to 76 ns, and in each
+       window the VCO frequency, the output frequency and the I-to-Q lag (``make main``)
    * - startup
      - V2I, core, buffer and one divider at codes 0 and 15, no initial conditions
      - Settling of VBP and VR, and the start of a full-swing, steady CK
@@ -224,10 +274,73 @@ Benches
      - V2I with the ring's current source into a res_high_po stand-in for the ring
      - Loop gain and phase margin (Tian's method), leg headroom and node X, the fixed leg's gate,
        the mirror input's Vds margin and the fixed current at 0.9 V, tuning bandwidth
+   * - model
+     - Block runs of the V2I, the drawn core and a ring of three loaded stages, ``.noise`` runs at
+       operating points, and the whole core at codes 0, 7 and 15 at 0.9 V
+     - Model against transistors at 0.9 V, the phase-noise estimate and its parts, the tuning
+       margins of the band plan
+   * - cal_bench
+     - ``lo_cal`` in Icarus, FDIV4 from the model's band tables at ss_cold, tt and ff_hot, and a
+       reset test
+     - Failed checks, and output bits unknown after reset
+   * - cal_flow
+     - ``lo_cal`` through the stock OpenROAD flow on sky130_fd_sc_hd, timed at the slow and fast
+       corners with a 5% derate
+     - Worst setup and hold slack, routing violations
 
 Noise
 -----
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The phase
-noise of this clocked circuit will be an estimate from ``.noise`` at operating points, made by
-the model, and will be labelled as such. That model is not built yet.
+noise of this clocked circuit is therefore an estimate from ``.noise`` at operating points,
+made by the model bench and printed as ``pn_1mhz_dbc``. It adds the current noise of the tuning
+path (both V2I legs, the mirror and level shift, and the ring source) at 1 MHz, turned into
+frequency noise by the model's df/dI, to the ring devices' noise at a stage's switching point
+through the impulse sensitivity function of Hajimiri and Lee, and takes 6 dB off for the
+divide-by-2. The method and its limits are in ``doc/model.rst``, and the figures at each corner
+are in the table above.
+
+Model
+-----
+
+The Python package ``lomodel`` gives the band curve f(n, v) = I(v) / (k (C0 + n Cu)) from block
+runs at each corner: I(v) from a DC run of the V2I into the drawn core, Cu from an AC run of the
+drawn core, and C0 and k from a ring of three loaded stages with its rail held. The model bench
+compares it with the whole core at codes 0, 7 and 15 at 0.9 V (row ``model_agreement``) and
+prints the margins of the plan's tuning inequalities. It also writes the band tables that the
+calibration testbench drives FDIV4 from. Its document is ``doc/model.rst``.
+
+``make unit-mismatch`` draws the kit's MIM and switch mismatch 10,000 times (seed 20240) for the
+15-unit thermometer bank and for a 4-bit binary bank of the same units, on the model's band
+table at tt. The kit gives a 1.5 um MIM a sigma of 0.285% (``sw_mm_cmim``) and the 1 um switch a
+threshold sigma of 20.4 mV, which moves a unit by only 0.002%. In the run of this revision
+(model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Steps that do not fall
+     - Smallest step (MHz)
+     - Worst overlap (% of fine span)
+   * - Thermometer
+     - 0 of 150,000
+     - 27.47
+     - 47.92
+   * - Binary
+     - 0 of 150,000
+     - 27.47
+     - 47.92
+
+The worst step and overlap of both banks come from the nominal curve at codes 14 to 15, not
+from mismatch. The binary bank's 0111 to 1000 step has a sigma of 0.168 MHz against at most
+0.059 MHz for a thermometer step, and would reach zero at 3 sigma only with a unit sigma of
+8.6%, 74 times the kit's. With the kit's MIM matching, the binary bank would not break, and the
+thermometer bank keeps its margin for matching that is worse than the kit's models predict.
+
+Design review and failures
+--------------------------
+
+The faults found in the plan, and the tests and runs that cover each, are in
+``doc/design_review.rst``. Every design failure met so far, with its cause, its fix and the
+attempts at the rows still missed, is in ``doc/failures.rst``.

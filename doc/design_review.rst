@@ -5,9 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 specification and the plan. The table keeps each fault they showed, with its failing case, the
 fix and the test or run that now covers it. After the first cut was measured, the band plan
 was revised and reviewed a second time (cases 11 to 15). Three more cases came up in design work
-(cases 16 to 18). Figures in the last column come from the schematic, in the sign-off run named
-in each row (``signoff run signoff/ringlo.toml``, the CI run of this revision, at the corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot), unless the row names another run.
+(cases 16 to 18). Figures in the last column come from the sign-off run of this revision
+(``signoff run signoff/ringlo.toml``, the CI run, at the corners tt, ss_cold, ss_hot, ff_cold and
+ff_hot), unless the row names another run. Benches that hold the core simulate the drawn core's
+extracted netlist with the other blocks as schematics, and the V2I benches are schematic.
 
 Faults in the plan
 ------------------
@@ -32,53 +33,59 @@ Faults in the plan
      - Bench ``v2i_dc`` at every corner, rows ``v2i_fixed_saturation`` and ``v2i_node_x``.
        Bench ``band`` at ss_cold and ff_hot
      - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The
-       ring current still spreads from 1.56 mA (ss_cold) to 2.62 mA (ff_hot) at 0.9 V, see 3
+       ring current still spreads from 1.61 mA (ss_cold) to 3.84 mA (ff_hot) at code 0 and
+       0.9 V, see 3
    * - 2
      - Tuning leg leaves saturation inside 0.5 to 1.3 V (flat gain above 0.9 V at ss_cold)
      - major
      - Same as 1
      - Bench ``v2i_dc``: row ``v2i_tune_saturation`` and the ratio of largest to smallest local
        gain
-     - Tuning-leg Vds - Vdsat at least 463 mV (ss_cold). Gain ratio 1.39 to 2.09, but 3.36 at ss_cold, where the tuning device carries little current at 0.5 V
+     - Tuning-leg Vds - Vdsat at least 463 mV (ss_cold). Gain ratio 1.39 to 2.11, but 3.40 at
+       ss_cold, where the tuning device carries little current at 0.5 V
    * - 3
      - A spread of 25% cannot hold at code 15 at the fast corners
      - critical
      - Spread budgeted apart for codes 0 and 15, supply removed from the fixed leg
      - Bench ``band`` prints S0 and S15 (``f0_hi_ghz``, ``f15_lo_ghz``) at every corner
-     - Not closed. S0 = 3.15 / 1.70 = 1.85 and S15 = 2.17 / 0.87 = 2.49 (``f0_hi_ghz`` at ff_hot
+     - Not closed. S0 = 3.01 / 1.46 = 2.07 and S15 = 2.31 / 0.92 = 2.50 (``f0_hi_ghz`` at ff_hot
        over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
    * - 4
      - Top and gain budget closes at one point only
      - major
      - The tuning budget is a set of inequalities. The model checks them from block runs
-     - Bench ``band`` rows ``kvco_max`` and coverage at ff. The model check is not built yet
-     - ``kvco_max`` met, 276 MHz/V at ff_cold. The top at ff_hot is 3.15 GHz, inside the 3.6 GHz
+     - Bench ``band`` rows ``kvco_max`` and coverage at ff. The model bench prints the margins of
+       the inequalities at every corner
+     - ``kvco_max`` met, 238 MHz/V at ff_cold. The top at ff_hot is 3.01 GHz, inside the 3.6 GHz
        count limit
    * - 5
      - VBP cannot settle within the start-up time, and its pole is low
      - major
-     - Ring source at L = 0.5 um (192 um wide, about 0.9 pF on VBP), VBP driven by the follower
+     - Ring source at L = 0.5 um (250 um wide, about 1.2 pF on VBP), VBP driven by the follower
      - Bench ``startup`` prints VBP, VR and buffer settling apart. Bench ``v2i_ac``, row
        ``v2i_bandwidth`` (above 20 MHz)
-     - VBP settles within 1% in 2.4 to 6.8 ns and VR within 5% in 2.5 to 5.4 ns, and the buffer output is steady after 3.0 to 6.9 ns (ss_cold). Bandwidth at least 380 MHz (ss_hot)
+     - VBP settles within 1% in 2.9 to 8.1 ns and VR within 5% in 2.6 to 5.4 ns, and the buffer
+       output is steady after 2.4 to 6.8 ns (ss_cold). Bandwidth at least 345 MHz (ss_hot)
    * - 6
      - FDIV4 at 1.0 GHz fails timing at slow corners
      - major
      - FDIV4 timed at each corner's own highest VCO/4, one toggle flop, Gray counter
-     - ``cal_flow``, not built yet (pending ``cal_flow``)
-     - Not run
+     - Bench ``cal_flow``: slow and fast Liberty corners, FDIV4 at 0.428 and 0.832 GHz, 5% derate
+     - Setup slack 0.696 ns and hold slack 0.136 ns (fast corner), no routing violation
    * - 7
      - Successive approximation never counts code 0, and the range flag fires wrongly
      - major
      - Counts of both sides kept, code 0 counted, ``out_of_range`` against the fine reach
-     - ``cal_bench``, not built yet (pending ``lo_cal``)
-     - Not run
+     - Bench ``cal_bench``: every code's count, midpoints and ties, both ends at ``reach`` and
+       ``reach`` plus one, targets beyond either end, at the model's ss_cold, tt and ff_hot tables
+     - No failed check. The planted fault ``cal_compare_reversed`` gives 145
    * - 8
      - A dead or late FDIV4 hangs the logic or gives a stale count
      - major
      - Free-running Gray counter sampled at window start and end, ``error`` below 256 counts
-     - ``cal_bench``, not built yet (pending ``lo_cal``)
-     - Not run
+     - Bench ``cal_bench``: FDIV4 stopped before and during a search, counts of 255 and 256,
+       jittered FDIV4, reset during a search, and the reset test
+     - No failed check, and no output bit unknown after reset
    * - 9
      - CI budget leaves out runs
      - minor
@@ -93,7 +100,7 @@ Faults in the plan
      - minor
      - MODE switches at 40 ns, windows open 25 ns and 55 ns after the start
      - Bench ``chain`` at ss_cold and ss_hot
-     - ``function`` met at every corner, 8 ordered cycles at ss_cold and at ss_hot
+     - ``function`` met at every corner, 7 ordered cycles at ss_cold and at ss_hot
 
 Second review of the band plan
 ------------------------------
@@ -116,7 +123,10 @@ Second review of the band plan
        corner with capacitors low
      - Bench ``band`` prints ``r0``, ``band_ratio`` (B at 0.9 V), ``span0_pct`` and
        ``span15_pct`` at every corner
-     - At the slow corners r0 is 1.060 (ss_cold) and 1.054 (ss_hot). B at 0.9 V is 1.37 (ff_cold) and 1.42 (ff_hot) against 1.54 at tt. The fine span at code 0 is below r0 - 1 + 0.5% at both slow corners (6.2% against 6.5% at ss_cold, 4.2% against 5.9% at ss_hot), so the plan does not close there
+     - At the slow corners r0 is 1.041 (ss_cold) and 1.034 (ss_hot). B at 0.9 V is 1.28 (ff_cold)
+       and 1.29 (ff_hot) against 1.38 at tt, lower than on the schematic because the drawn wiring
+       adds to C0. The fine span at code 0 is below r0 - 1 + 0.5% at both slow corners (4.0%
+       against 4.6% at ss_cold, 2.8% against 3.9% at ss_hot), so the plan does not close there
    * - 12
      - A source follower cannot put a copy of the ring rail across its resistor
      - critical
@@ -125,7 +135,11 @@ Second review of the band plan
      - Bench ``v2i_dc`` prints the fixed leg's gate, X, the mirror's Vds margin, the fixed
        current and the stand-in rail at 0.9 V at every corner. Attempts in the design failures
        document
-     - Not fixed in the landed circuit, which keeps the first cut's V2I. At 1.62 V and -40 C (ss_cold) the fixed leg's gate sits at 1.36 V, X at 1.12 V, and the mirror input has 211 mV of Vds above its Vdsat. The fixed current falls from 0.285 mA (tt) to 0.251 mA there, while the ring's rail in the band bench stays at 1.40 V, so the fixed current follows none of the rail's shift and moves with the supply instead. Seven
+     - Not fixed in the landed circuit, which keeps the first cut's V2I. At 1.62 V and -40 C
+       (ss_cold) the fixed leg's gate sits at 1.36 V, X at 1.12 V, and the mirror input has
+       211 mV of Vds above its Vdsat. The fixed current falls from 0.285 mA (tt) to 0.251 mA
+       there, while the ring's rail in the band bench stays at 1.44 V (1.47 V at tt), so the
+       fixed current follows none of the rail's shift and moves with the supply instead. Seven
        attempts are recorded, the best (an integrating tracking loop) reached S0 = 1.57 in a
        study run but failed start-up and bandwidth
    * - 13
@@ -133,20 +147,26 @@ Second review of the band plan
      - major
      - Tuning step as a fixed share of the fixed current
      - Bench ``band`` prints ``span0_pct`` at every corner
-     - Not fixed. The fine span at code 0 is 7.4% at tt, 6.2% at ss_cold, 4.2% at ss_hot, 8.4% at ff_cold and 2.6% at ff_hot. s at ff_cold over s at ss_hot is 2.0, against 1.2 in the plan
+     - Not fixed. The fine span at code 0 is 5.0% at tt, 4.0% at ss_cold, 2.8% at ss_hot, 7.4% at
+       ff_cold and 1.5% at ff_hot. s at ff_cold over s at ss_hot is 2.6, against 1.2 in the plan
    * - 14
      - The passive floor left out the resistor's temperature coefficient
      - minor
      - Floor recomputed, ss_hot and ff_cold named as the extreme corners for coverage
      - ``make spread`` (table below), before the redesign and for the tracking attempt
-     - The resistor corner moves the frequency by -8% and +9% and temperature by -2% and +6% on
-       this revision. With the tracking loop, temperature turned the right way (hot slower)
+     - The resistor corner moves the frequency by -6% and +6% and temperature by -2% and +4% on
+       this revision (-8% and +9%, -2% and +6% on the previous one). With the tracking loop,
+       temperature turned the right way (hot slower)
    * - 15
      - Above S0 of 1.89 no tuning shape can help
      - minor
      - S0 below 1.89 as a hard ceiling
      - Bench ``band``, ``f0_hi_ghz`` at every corner
-     - ``f0_hi_ghz`` is 3.15 GHz at ff_hot over 1.70 GHz at ss_cold, S0 = 1.85, and 2.72 GHz at ff_cold over 1.74 GHz at ss_hot. Both are below the 1.89 ceiling, and the highest top is inside the 3.6 GHz limit of the counter
+     - Missed. ``f0_hi_ghz`` is 3.01 GHz at ff_hot over 1.46 GHz at ss_cold, S0 = 2.07, above the
+       1.89 ceiling, and 2.77 GHz at ff_cold over 1.56 GHz at ss_hot (1.78). On the previous
+       revision's schematic S0 was 1.85. The faster ring needs its rail near 1.45 V, so at
+       1.62 V the source is in triode and the slow corners lose the most. The highest top is
+       inside the 3.6 GHz limit of the counter
 
 Cases from design work
 ----------------------
@@ -169,7 +189,7 @@ Cases from design work
        by two long pfets when it is off, so the switch nodes are biased in both states
      - Bench ``band_step``, row ``band_step``: codes 7 and 8 reached while running, against a
        start at that code
-     - Error at most 0.005% (ff_hot), against one code step of about 3%
+     - Error at most 0.009% (ff_hot), against one code step of about 2%
    * - 17
      - Nothing holds VTUNE at band centre during calibration, so the chosen band may not reach
        the target
@@ -177,8 +197,9 @@ Cases from design work
      - The PLL must open its loop and hold VTUNE at 0.9 V, settled before ``start``, until
        ``done``. ``target`` and ``reach`` are defined at that voltage. The rule stands in the
        datasheet's port table
-     - ``cal_bench``, not built yet (pending ``lo_cal``)
-     - Not run
+     - Bench ``cal_bench`` counts with FDIV4 at the model's 0.9 V frequencies, and the datasheet's
+       calibration section gives the rule
+     - No failed check
    * - 18
      - A master-slave divider with symmetric keepers can hold I = IB and Q = QB from power-up
        (seen at ss_hot after a supply ramp from all nodes at 0), although the plan's review
@@ -197,10 +218,82 @@ Spread breakdown
 buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
 The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
 script builds its model header itself from the kit's parameter files, with the sign-off's own
-simulator settings. The first table is this revision's circuit, which keeps the first cut's V2I
-(run of ``make spread`` on this revision, schematic).
+simulator settings. The first table is this revision, with the first cut's V2I and the faster
+ring, on the drawn core's extracted netlist (run of ``make spread`` on this revision, extracted
+core, other blocks schematic).
 
-.. list-table:: One factor at a time, this revision (schematic)
+.. list-table:: One factor at a time, this revision (extracted core)
+   :header-rows: 1
+
+   * - Factor
+     - f(0, 1.3 V) GHz
+     - f(15, 0.5 V) GHz
+     - Ring current at code 0, mA
+     - VR at code 0, V
+   * - typical
+     - 2.117
+     - 1.464
+     - 2.519
+     - 1.482
+   * - process ss
+     - 1.909
+     - 1.335
+     - 2.343
+     - 1.533
+   * - process ff
+     - 2.328
+     - 1.587
+     - 2.637
+     - 1.415
+   * - resistor high
+     - 1.991
+     - 1.366
+     - 2.316
+     - 1.446
+   * - resistor low
+     - 2.237
+     - 1.559
+     - 2.719
+     - 1.517
+   * - capacitor high
+     - 2.063
+     - 1.310
+     - 2.521
+     - 1.482
+   * - capacitor low
+     - 2.185
+     - 1.627
+     - 2.516
+     - 1.484
+   * - supply 1.62 V
+     - 1.823
+     - 1.259
+     - 1.998
+     - 1.388
+   * - supply 1.98 V
+     - 2.403
+     - 1.676
+     - 3.082
+     - 1.578
+   * - -40 C
+     - 2.081
+     - 1.409
+     - 2.452
+     - 1.510
+   * - 85 C
+     - 2.208
+     - 1.562
+     - 2.696
+     - 1.488
+
+The supply is still the largest term (-14% and +14% at code 0), then the process (-10% and +10%)
+and the resistor (-6% and +6%), and the frequency rises with temperature. The ring's rail now
+sits near 1.48 V at tt, so at 1.62 V the source has little headroom left.
+
+The second table is the previous revision, with the first cut's ring, on its schematic with wire
+estimates (run of ``make spread`` on that revision, schematic).
+
+.. list-table:: One factor at a time, previous revision (schematic)
    :header-rows: 1
 
    * - Factor
@@ -266,7 +359,7 @@ simulator settings. The first table is this revision's circuit, which keeps the 
 
 The supply is the largest term on the first cut's bias (the frequency moves by -11% and +12%), then
 the resistor (-8% and +9%) and the process (-6% and +5%). The bias follows the supply and does not
-cancel the ring's own spread. The second table is the integrating tracking loop of the design
+cancel the ring's own spread. The third table is the integrating tracking loop of the design
 failures document (attempt 7, with its integrator to VSS), which is not landed. It was run with
 the same script on a scratch copy of the V2I, schematic.
 
@@ -342,8 +435,9 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest benches once at six corners that the specification's
-ranges allow besides the locked ones (``studies/crossed.toml``). The schematic of this revision
-was run.
+ranges allow besides the locked ones (``studies/crossed.toml``). The schematic of the previous
+revision (first cut's ring, core with wire estimates) was run. It has not been repeated with the
+faster ring on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +516,7 @@ checked their sum came within 0.03 degrees of the whole sample.
    * - Block
      - First cut (deg)
      - Divider, mux and buffer back end resized, first six or seven seeds (deg)
-     - This revision (deg)
+     - Previous revision (deg)
    * - ``lo_core`` and ``lo_v2i``
      - 0.24
      - not run
@@ -516,10 +610,10 @@ have taken its new sizes, so that the three stages carry equal loads again. The 
 below were taken before that change, with stage 3 more heavily loaded than stages 1 and 2. In a
 scratch run of the first three samples with the new dummy sizes, the I/Q error moved by less than
 0.01 degrees and the frequency of a code fell by a further 2.3%, about 3.4% below the first cut
-in all. The last line of the table below is ``make mismatch JOBS=4`` on this revision, with the
-copies matched.
+in all. The last line of the table below is ``make mismatch JOBS=4`` on the previous revision
+(first cut's ring, schematic core with wire estimates), with the copies matched.
 
-The spread over 50 samples at tt was measured for the first cut and for this revision with the
+The spread over 50 samples at tt was measured for the first cut and for the previous revision with the
 commands below, each run into its own folder, and read from each sample's log:
 
 .. code-block:: text
@@ -551,7 +645,7 @@ magnitude.
      - -1.225
      - 3
      - 0
-   * - This revision (``make mismatch``)
+   * - Previous revision (``make mismatch``)
      - -0.051
      - 0.545
      - -1.202
@@ -559,7 +653,7 @@ magnitude.
      - 0
 
 The band part of the same target, ``band`` over 20 samples at tt (``make mismatch JOBS=4`` on
-this revision), gives:
+the previous revision), gives:
 
 .. list-table:: Band figures over 20 samples at tt
    :header-rows: 1
@@ -580,8 +674,10 @@ this revision), gives:
 Monotonicity and overlap therefore hold with margin at tt: the worst step is 24 MHz against 0,
 and the worst overlap 38% of a fine span against 15%.
 
-The row ``iq_error`` is met in every sample, and the stretch row ``iq_error_stretch`` is missed
-in 3 of them. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
+On the previous revision the row ``iq_error`` is met in every sample, and the stretch row
+``iq_error_stretch`` is missed in 3 of them. On this revision, with the faster ring on the
+extracted core, the eight samples of the CI run give at most 0.48 degrees. The 50-sample run has
+not been repeated on it. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
 changed here, is now the largest share in the split above (0.26 degrees), ahead of the buffer's
 input inverters (0.22 degrees). A further step needs better matching of the ring's P and N
 halves, a wider buffer front end with the extra load that it puts on the ring, or a loop that
@@ -597,7 +693,7 @@ other rows that the sizes bear on still hold:
    * - Row
      - Corner
      - First cut
-     - This revision
+     - Previous revision
    * - ``power`` (mW)
      - tt
      - 7.49

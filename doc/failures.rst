@@ -170,3 +170,13 @@ conducted. In silicon, noise resolves such a latch at once. The idle bench now s
 divider latch resolved with ``.nodeset``, and gives 0.4 nA at ss_cold and 6.4 uA at ff_hot. A
 power-up ramp was tried first, but the unit plates' weak pull-ups were still charging 80 ns later,
 so it measured a settling current and not leakage.
+
+Model's stage delay from a driven chain
+---------------------------------------
+
+The model's first delay run drove a chain of loaded stages from a pulse source and took k from
+the middle stage. The model then ran about 6% fast against the core at tt, because the measured
+stage never saw the ring's own edges, which are slower and rounder than the source's. The delay
+run now closes three loaded stages into a ring with the rail held at three levels about VR, and
+came within 1% of the core at the same rail. The model bench's largest error is 1.7% (tt), from
+the bench ``model`` at every corner.
