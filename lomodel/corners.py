@@ -29,13 +29,18 @@ def corner_settings(name, limits=LIMITS):
             "res": KIT_NAMES[corner.get("res", "nom")], "cap": KIT_NAMES[corner.get("cap", "nom")]}
 
 
-def header(process, vdd, temp, res, cap, kit=None):
-    """Model and corner lines of the kit, as the sign-off writes them for a corner."""
+def header(process, vdd, temp, res, cap, kit=None, rescap=None):
+    """Model and corner lines of the kit, as the sign-off writes them for a corner.
+
+    rescap names the kit's pair of resistor and capacitor files. The sign-off's corners move
+    both together, and a study that moves one of them alone keeps the typical pair.
+    """
     kit = kit or kit_folder()
     models = kit / "libs.tech" / "combined"
     cells = kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
     needed = [models / "continuous" / f"parameters_{part}.spice" for part in (f"fet_{process}", f"res_{res}", f"cap_{cap}")]
-    rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
+    if rescap is None:
+        rescap = "res_typical__cap_typical" if (res, cap) == ("nom", "nom") else f"res_{res}__cap_{cap}"
     needed += [models / "corners" / f"{process}.spice", models / "rescap" / f"{rescap}.spice", cells]
     missing = [str(path) for path in needed if not path.exists()]
     if missing:

@@ -10,11 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from lomeas.spread import read_figures  # noqa: E402
+from lomodel import corners  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-MODELS = KIT / "libs.tech" / "combined"
 EXTRACTED = ROOT / "build" / "extracted" / "lo_core.spice"
-CELLS = KIT / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TYPICAL = {"process": "tt", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 27}
 
 # One factor moved at a time. The kit's signoff corners move resistors and capacitors
@@ -38,19 +36,8 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10
 
 
 def header(process, res, cap, vdd, temp):
-    """Model and corner lines of the kit for one combination of factors."""
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {MODELS}/continuous/parameters_{kind}.spice"
-              for kind in (f"fet_{process}", f"res_{res}", f"cap_{cap}")]
-    lines += [f".include {MODELS}/continuous/models_{part}.spice"
-              for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [f".include {MODELS}/corners/{process}.spice",
-              f".include {MODELS}/corners/{process}/specialized_cells.spice",
-              f".include {MODELS}/rescap/res_typical__cap_typical.spice",
-              f".include {MODELS}/rescap/res_typical__cap_typical__lin.spice",
-              f".include {CELLS}", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
+    """Model and corner lines of the kit for one combination of factors, with the typical pair of resistor and capacitor files."""
+    return corners.header(process, vdd, temp, res, cap, rescap="res_typical__cap_typical")
 
 
 def source(included):
