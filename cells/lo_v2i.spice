@@ -22,7 +22,7 @@ xmf x g sf VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=84
 xrf sf VSS VSS sky130_fd_pr__res_high_po w=2.85 l=18 $ 2.2 kOhm, sets 0.28 mA at tt
 
 * mirror input
-xmp x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ one sixth of the ring source
+xmp x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ about an eighth of the ring source
 xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the local loop
 
 * level shift
