@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all main test unit layout signoff pending sim mismatch mismatch-quad mismatch-band clean spread crossed unit-mismatch
+.PHONY: all main test unit layout signoff pending sim mismatch mismatch-quad mismatch-band clean spread crossed unit-mismatch extract
 
 all: main
 
@@ -18,12 +18,15 @@ test: unit pending signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Drawn core from its generator script, and its extracted netlist for the model's own runs
+# Drawn core from its generator script
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lo_core.tcl </dev/null
+
+# Extracted core for the model's own runs, which build their corners' decks themselves
+extract: layout
 	signoff extract signoff/lo_core.toml lo_core
 
-signoff: layout
+signoff: extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  /usr/bin/time -f "cpu: %U s user, %S s system, %e s wall" signoff run $$config || status=1; \
@@ -60,11 +63,11 @@ clean:
 	rm -rf build spec
 
 # Spread breakdown, one factor at a time, outside CI
-spread: layout
+spread: extract
 	$(PYTHON) studies/spread.py
 
 # Thermometer and binary banks under the kit's unit mismatch, outside CI
-unit-mismatch: layout
+unit-mismatch: extract
 	$(PYTHON) studies/unit_mismatch.py
 
 # Crossed corners, outside CI
