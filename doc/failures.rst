@@ -158,7 +158,9 @@ core now has all three (source 250 um, 2.4 mA at tt), and the drawn core runs at
 and code 0 in ``core_free`` (1.20 GHz before). In the band bench on the extracted netlist the VCO
 spans 1.46 to 2.11 GHz at tt, and the power is 10.5 mW. The model configuration now simulates the
 extracted core in every bench that holds it, and the core's schematic no longer carries wire
-estimates.
+estimates. Because a latch of a sixteenth had once let P and N run as two rings (see above), P
+and N of the drawn core were checked in scratch runs of ``core_free`` at ss_cold and tt, codes 0
+and 15: they stay complementary, with N rising 171 to 181 degrees after P.
 
 Idle current from a metastable latch
 ------------------------------------
