@@ -165,6 +165,263 @@ row that is not met stands in ``signoff/pending`` with its reason. The table and
 are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
 
 .. results: made by doc/results.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - Mismatch at tt (worst)
+     - Status
+   * - coverage_low
+     - ≤ 1.7 GHz
+     - 1.463
+     - no value
+     - no value
+     - no value
+     - no value
+     -
+     - not measured
+   * - coverage_high
+     - ≥ 1.9 GHz
+     - 2.114
+     - no value
+     - no value
+     - no value
+     - no value
+     -
+     - not measured
+   * - monotonic
+     - ≥ 0 MHz
+     -
+     -
+     -
+     -
+     -
+     - 22.87 (8 samples)
+     - met (extracted core)
+   * - overlap
+     - ≥ 15 %
+     -
+     -
+     -
+     -
+     -
+     - 42.23 (8 samples)
+     - met (extracted core)
+   * - kvco_min
+     - ≥ 60 MHz/V
+     - 84.69
+     - 42.3
+     - 31.77
+     - 173.4
+     - 45.79
+     -
+     - missed (extracted core)
+   * - kvco_max
+     - ≤ 360 MHz/V
+     - 126.1
+     - 70.93
+     - 52.8
+     - 237.9
+     - 62.84
+     -
+     - met (extracted core)
+   * - iq_error
+     - ≤ 2 deg
+     -
+     -
+     -
+     -
+     -
+     - 0.4822 (8 samples)
+     - met (extracted core)
+   * - iq_error_stretch (stretch)
+     - ≤ 1 deg
+     -
+     -
+     -
+     -
+     -
+     - 0.4822 (8 samples)
+     - met (extracted core) (stretch)
+   * - function_typical
+     - ≥ 5
+     - 10
+     -
+     -
+     -
+     -
+     -
+     - met (extracted core)
+   * - function
+     - ≥ 5
+     - 10
+     - 7
+     - 7
+     - 13
+     - 14
+     -
+     - met (extracted core)
+   * - startup
+     - ≤ 20 ns
+     - 4.416
+     - 6.753
+     - 5.84
+     - 3.138
+     - 3.017
+     -
+     - met (extracted core)
+   * - power
+     - ≤ 12.6 mW
+     - 10.47
+     -
+     -
+     -
+     -
+     -
+     - met (extracted core)
+   * - v2i_stability
+     - ≥ 45 deg
+     - 90.33
+     - 50.52
+     - 110
+     - 66.26
+     - no value
+     -
+     - not measured
+   * - phase_noise
+     - ≤ -86 dBc/Hz
+     - -99.39
+     - -104.1
+     - -103
+     - -96.69
+     - -96.5
+     -
+     - met (model, on the extracted core)
+   * - phase_noise_stretch (stretch)
+     - ≤ -90 dBc/Hz
+     - -99.39
+     -
+     -
+     -
+     -
+     -
+     - met (model, on the extracted core) (stretch)
+   * - model_agreement
+     - ≤ 3 %
+     - 1.657
+     - 1.534
+     - 1.336
+     - 0.659
+     - 0.714
+     -
+     - met (model, on the extracted core)
+   * - cal_bench
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met (RTL)
+   * - cal_reset
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met (RTL)
+   * - cal_setup_slack
+     - ≥ 0 ns
+     - 0.696
+     -
+     -
+     -
+     -
+     -
+     - met (routed logic)
+   * - cal_hold_slack
+     - ≥ 0 ns
+     - 0.1357
+     -
+     -
+     -
+     -
+     -
+     - met (routed logic)
+   * - cal_route
+     - ≤ 0
+     - 0
+     -
+     -
+     -
+     -
+     -
+     - met (routed logic)
+   * - band_step
+     - ≤ 1 %
+     - 0.001148
+     - 0.001754
+     - 0.003234
+     - 0.003842
+     - 0.008724
+     -
+     - met (extracted core)
+   * - idle_current
+     - ≤ 10 uA
+     - 0.01973
+     - 0.0004978
+     - 0.0377
+     - 0.006503
+     - 6.435
+     -
+     - met (extracted core)
+   * - v2i_node_x
+     - ≥ 1 V
+     - 1.473
+     - 1.094
+     - 1.315
+     - 1.614
+     - 1.739
+     -
+     - met (schematic)
+   * - v2i_tune_saturation
+     - ≥ 0 mV
+     - 770.3
+     - 463.2
+     - 590.4
+     - 944.7
+     - 976
+     -
+     - met (schematic)
+   * - v2i_fixed_saturation
+     - ≥ 0 mV
+     - 737.8
+     - 400.6
+     - 610.1
+     - 860.1
+     - 961.7
+     -
+     - met (schematic)
+   * - v2i_bandwidth
+     - ≥ 20 MHz
+     - 485.2
+     - 467.4
+     - 345.4
+     - 729.5
+     - 377.8
+     -
+     - met (schematic)
+
 .. end of results
 
 .. figure:: band.png

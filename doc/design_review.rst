@@ -92,9 +92,11 @@ Faults in the plan
      - Power at tt only, every bench listed, each run logs its CPU time
      - Every deck ends with ``rusage time``, and ``make signoff`` logs the CPU time of each
        configuration
-     - The whole CI run of this revision, on a clean clone, took 3914 s of user and 30 s of system
-       CPU time (66 CPU-minutes) and 10.5 minutes on 8 cores, with the band bench's internal step
-       held to 10 ps. The first cut took 167 CPU-minutes
+     - The whole CI run of this revision, on a clean clone, took 5049 s of user and 41 s of system
+       CPU time (85 CPU-minutes) and 15.8 minutes on 8 cores, with the extracted core, the model,
+       the calibration bench and the flow, and with the internal step of the band, quad and chain
+       benches held to 10 ps. Before quad and chain were held, a run took 146 CPU-minutes. The
+       first cut took 167 CPU-minutes
    * - 10
      - Chain bench switches MODE too early for a slow start
      - minor

@@ -28,12 +28,19 @@ def load(key):
 CORNERS = tuple(corner["name"] for corner in load("corner"))
 
 
+# What the figures of a bench come from, where that is not the netlist it simulates
+SOURCES = {"model": "model, on the extracted core", "cal_bench": "RTL", "cal_flow": "routed logic"}
+
+
 def holds_core(bench):
     """Whether a bench's deck holds the core, which the sign-off simulates as its extracted netlist."""
     for entry in load("bench"):
-        if entry["name"] == bench and "deck" in entry:
-            deck = (ROOT / entry["deck"]).read_text()
-            return re.search(r"\blo_(core|top)\b", deck) is not None
+        if entry["name"] != bench:
+            continue
+        if "deck" in entry:
+            return re.search(r"\blo_(core|top)\b", (ROOT / entry["deck"]).read_text()) is not None
+        cells = entry.get("cell", [])
+        return "lo_core" in ([cells] if isinstance(cells, str) else cells)
     return False
 
 
@@ -91,8 +98,9 @@ def table(folder):
                 by_corner[corner] = printed(folder, row["figure"], corner) or "none"
         cells = [cell(by_corner.get(corner, "")) if corner in judged else "" for corner in CORNERS]
         state = status.get(row["about"], "not run")
-        source = "extracted core" if holds_core(row["figure"].split(".")[0]) else "schematic"
-        state = re.sub(r"\b(met|missed) on the schematic\b", rf"\1 ({source})", state)
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "extracted core" if holds_core(bench) else "schematic")
+        state = re.sub(r"\b(met|missed)( on the schematic)?(?= |$)", rf"\1 ({source})", state)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         rows.append([name, limit(row), *cells, worst, state])
     return rows

@@ -35,33 +35,33 @@ by `doc/results.py` from that run.
 <!-- results: made by doc/results.py -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch at tt (worst) | Status |
 |---|---|---|---|---|---|---|---|---|
-| coverage_low | ≤ 1.7 GHz | 1.364 | no value | no value | no value | no value |  | not measured |
-| coverage_high | ≥ 1.9 GHz | 2.244 | no value | no value | no value | no value |  | not measured |
-| monotonic | ≥ 0 MHz |  |  |  |  |  | 24.87 (8 samples) | met (schematic) |
-| overlap | ≥ 15 % |  |  |  |  |  | 38.74 (8 samples) | met (schematic) |
-| kvco_min | ≥ 60 MHz/V | 98.68 | 52.72 | 42.2 | 167.1 | 49.16 |  | missed on the schematic |
-| kvco_max | ≤ 360 MHz/V | 192.9 | 124.6 | 87.05 | 275.9 | 99.08 |  | met (schematic) |
-| iq_error | ≤ 2 deg |  |  |  |  |  | 0.6693 (8 samples) | met (schematic) |
-| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 0.6693 (8 samples) | met (schematic) (stretch) |
-| function_typical | ≥ 5 | 10 |  |  |  |  |  | met (schematic) |
-| function | ≥ 5 | 10 | 8 | 8 | 13 | 15 |  | met (schematic) |
-| startup | ≤ 20 ns | 4.398 | 6.856 | 5.699 | 3.45 | 2.973 |  | met (schematic) |
-| power | ≤ 12.6 mW | 9.265 |  |  |  |  |  | met (schematic) |
-| v2i_stability | ≥ 45 deg | 92.47 | 54.4 | 111.6 | 69.23 | no value |  | not measured |
-| phase_noise | ≤ -86 dBc/Hz |  |  |  |  |  |  | not measured |
-| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz |  |  |  |  |  |  | not measured (stretch) |
-| model_agreement | ≤ 3 % |  |  |  |  |  |  | not measured |
-| cal_bench | ≤ 0 |  |  |  |  |  |  | not measured |
-| cal_reset | ≤ 0 |  |  |  |  |  |  | not measured |
-| cal_setup_slack | ≥ 0 ns |  |  |  |  |  |  | not measured |
-| cal_hold_slack | ≥ 0 ns |  |  |  |  |  |  | not measured |
-| cal_route | ≤ 0 |  |  |  |  |  |  | not measured |
-| band_step | ≤ 1 % | 0 | 0 | 0.0008395 | 0.002323 | 0.05447 |  | met (schematic) |
-| idle_current | ≤ 10 uA | 0.01962 | 0.0004106 | 0.0376 | 0.006411 | 6.433 |  | met (schematic) |
+| coverage_low | ≤ 1.7 GHz | 1.463 | no value | no value | no value | no value |  | not measured |
+| coverage_high | ≥ 1.9 GHz | 2.114 | no value | no value | no value | no value |  | not measured |
+| monotonic | ≥ 0 MHz |  |  |  |  |  | 22.87 (8 samples) | met (extracted core) |
+| overlap | ≥ 15 % |  |  |  |  |  | 42.23 (8 samples) | met (extracted core) |
+| kvco_min | ≥ 60 MHz/V | 84.69 | 42.3 | 31.77 | 173.4 | 45.79 |  | missed (extracted core) |
+| kvco_max | ≤ 360 MHz/V | 126.1 | 70.93 | 52.8 | 237.9 | 62.84 |  | met (extracted core) |
+| iq_error | ≤ 2 deg |  |  |  |  |  | 0.4822 (8 samples) | met (extracted core) |
+| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 0.4822 (8 samples) | met (extracted core) (stretch) |
+| function_typical | ≥ 5 | 10 |  |  |  |  |  | met (extracted core) |
+| function | ≥ 5 | 10 | 7 | 7 | 13 | 14 |  | met (extracted core) |
+| startup | ≤ 20 ns | 4.416 | 6.753 | 5.84 | 3.138 | 3.017 |  | met (extracted core) |
+| power | ≤ 12.6 mW | 10.47 |  |  |  |  |  | met (extracted core) |
+| v2i_stability | ≥ 45 deg | 90.33 | 50.52 | 110 | 66.26 | no value |  | not measured |
+| phase_noise | ≤ -86 dBc/Hz | -99.39 | -104.1 | -103 | -96.69 | -96.5 |  | met (model, on the extracted core) |
+| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -99.39 |  |  |  |  |  | met (model, on the extracted core) (stretch) |
+| model_agreement | ≤ 3 % | 1.657 | 1.534 | 1.336 | 0.659 | 0.714 |  | met (model, on the extracted core) |
+| cal_bench | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
+| cal_reset | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
+| cal_setup_slack | ≥ 0 ns | 0.696 |  |  |  |  |  | met (routed logic) |
+| cal_hold_slack | ≥ 0 ns | 0.1357 |  |  |  |  |  | met (routed logic) |
+| cal_route | ≤ 0 | 0 |  |  |  |  |  | met (routed logic) |
+| band_step | ≤ 1 % | 0.001148 | 0.001754 | 0.003234 | 0.003842 | 0.008724 |  | met (extracted core) |
+| idle_current | ≤ 10 uA | 0.01973 | 0.0004978 | 0.0377 | 0.006503 | 6.435 |  | met (extracted core) |
 | v2i_node_x | ≥ 1 V | 1.473 | 1.094 | 1.315 | 1.614 | 1.739 |  | met (schematic) |
 | v2i_tune_saturation | ≥ 0 mV | 770.3 | 463.2 | 590.4 | 944.7 | 976 |  | met (schematic) |
 | v2i_fixed_saturation | ≥ 0 mV | 737.8 | 400.6 | 610.1 | 860.1 | 961.7 |  | met (schematic) |
-| v2i_bandwidth | ≥ 20 MHz | 530.4 | 506.4 | 379.8 | 792.9 | 439.6 |  | met (schematic) |
+| v2i_bandwidth | ≥ 20 MHz | 485.2 | 467.4 | 345.4 | 729.5 | 377.8 |  | met (schematic) |
 <!-- end of results -->
 
 A cell reading "no value" is a corner at which no band holds 1.80 GHz, so the range that the row
