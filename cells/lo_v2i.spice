@@ -22,15 +22,21 @@ xmf x g sf VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=84
 xrf sf VSS VSS sky130_fd_pr__res_high_po w=2.85 l=18 $ 2.2 kOhm, sets 0.28 mA at tt
 
 * mirror input
-xmp x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.3 ps=42.9 $ about an eighth of the ring source
-xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, dominant pole of the local loop
+xmp x VBP VDD VDD sky130_fd_pr__pfet_01v8 w=31 l=0.5 nf=8 ad=4.495 as=5.619 pd=33.32 ps=41.65 $ about an eighth of the ring source, 31 um holds 2.5 mA at tt
+xcx x VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF, dominant pole of the local loop
 
 * level shift
 * Open the loop across xrb only in the loop-gain testbench. It carries no current.
 xrb x fg VSS sky130_fd_pr__res_high_po w=1.41 l=2 $ loop break point, about 0.7 kOhm
-xmfo VDD fg VBP VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Vgs near 1 V puts x about 0.55 V below VDD
-xrs VBP sk VSS sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.4 kOhm follower load, 0.18 mA at tt
-xms sk EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance below 5% of xrs
+xmfo VDD fg VBP VSS sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ low density keeps Vgs near threshold, x about 0.4 V below VDD at tt
+
+* follower load
+* Take most of the follower current from xmsg, whose gate is on g. A resistor alone draws current in
+* proportion to VBP, four times as much at ff_hot as at ss_cold, and the larger Vgs there puts xmp in triode.
+* xrs stays because xmsg waits for g at enable, which made the start-up at ss_cold 1.9 ns slower.
+xrs VBP sk VSS sky130_fd_pr__res_high_po w=1.41 l=15 $ 4.2 kOhm, 0.11 mA at tt
+xms sk EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance below 2% of xrs
+xmsg VBP g VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.35 mA at tt, off with g when disabled
 
 * disabled state
 xmpx x EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks x at VDD

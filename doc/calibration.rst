@@ -111,15 +111,16 @@ flow's extracted parasitics. Both corners carry a 5% derate (0.95 early, 1.05 la
    * - slow
      - sky130_fd_sc_hd__ss_100C_1v60
      - 32 MHz
-     - 0.428 GHz (2.336 ns)
+     - 0.424 GHz (2.358 ns)
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - 32 MHz
-     - 0.832 GHz (1.202 ns)
+     - 0.762 GHz (1.312 ns)
 
 FDIV4 is timed at each corner's own highest VCO/4 with 10% margin. The VCO runs faster at the
 fast corner, so that corner has the shorter period. The highest VCO frequencies are the band
-bench's code 0 at 1.3 V on the extracted core: 1.556 GHz at ss_hot and 3.015 GHz at ff_hot.
+bench's code 0 at 1.3 V on the extracted core: 1.539 GHz at ss_hot and 2.769 GHz at ff_hot, in
+the CI run of this revision.
 The clk domain is declared asynchronous to FDIV4 and to the generated clock on the toggle flop.
 A minimum pulse width miss counts as negative setup slack. The script prints
 ``cal_flow.setup_slack_ns``, ``cal_flow.hold_slack_ns`` and ``cal_flow.route_violations``.

@@ -182,3 +182,58 @@ stage never saw the ring's own edges, which are slower and rounder than the sour
 run now closes three loaded stages into a ring with the rail held at three levels about VR, and
 came within 1% of the core at the same rail. The model bench's largest error is 1.7% (tt), from
 the bench ``model`` at every corner.
+
+Mirror loop without a unity crossing at ff_hot
+----------------------------------------------
+
+The V2I's mirror loop (xmp, the follower xmfo and the MIM on X) had no unity crossing at ff_hot,
+so the stability row had no value there. The loop gain at VTUNE 0.9 V was -7.6 dB. The follower's
+load was a 1.4 kOhm resistor, whose current follows VBP: 0.11 mA at ss_cold and 0.39 mA at
+ff_hot. The follower's Vgs was then 0.91 V at ss_cold and 1.17 V at ff_hot, X sat 0.24 V below
+VDD, and xmp ran 0.26 V into triode, where its output conductance is close to its gm. Every attempt
+below was run with the V2I testbenches at the five locked corners.
+
+1. Follower widened from 8 to 24 um on the same resistor. The loop crossed at ff_hot with
+   5.7 dB of gain and 96 degrees, but X at ss_cold fell to 1.012 V, and the ring current at tt
+   fell by 5.6% because xmp left triode. The resistor still drew about four times as much at ff_hot
+   as at ss_cold, so the width only narrowed the spread of Vgs.
+2. An lvt follower. Its Vgs fell by only about 0.1 V, because the body effect at a source of 0.4 to
+   0.6 V takes back most of the lower threshold. X at ss_cold fell to 0.976 V, and ff_hot still
+   had no crossing.
+3. A longer mirror input (64 um by 1 um). ff_hot still had no crossing, the margin at ss_cold fell
+   to 38 degrees, and the ring current rose by 5% at tt, because the longer device no longer
+   matches the 0.5 um ring source.
+4. A sink in place of the resistor and its switch (10 um by 1 um, gate on g). g holds 1.26 to
+   1.38 V over the corners, so the follower's current stays within 0.3 to 0.8 mA, and xmp stays
+   within 0.1 V of saturation at ff_hot. Every margin was 55 degrees or more, the lowest at
+   ff_cold with 0.2 pF on X.
+5. The same with 0.29 pF on X and xmp at 31 um. The margins were 61 to 90 degrees, but the
+   start-up at ss_cold took 8.66 ns against 6.75 ns. The sink waits for g, which charges
+   through 10 kOhm, so VBP came down about 2 ns later than with the resistor. The band
+   testbench's first window then caught the ring still starting and gave a KVCO of -12 MHz/V at
+   ss_cold.
+
+The cell now keeps the resistor, at 4.2 kOhm with its EN switch, for the first nanoseconds after
+enable, and a 4 um by 0.5 um sink on g beside it carries most of the follower's current. The
+follower is 24 um, X carries 0.24 pF and xmp is 31 um, which holds the ring current within about 2%
+at tt and ss_cold. A cascode on xmp was not tried. X is still VBP plus the follower's Vgs, so a
+cascode would need that shift to fall below the pfet threshold by its own overdrive as well.
+
+===============================  ======  =======  ======  =======  ======
+Figure                           tt      ss_cold  ss_hot  ff_cold  ff_hot
+===============================  ======  =======  ======  =======  ======
+Loop gain at 0.9 V (dB)          17.9    26.6     14.4    22.3     4.6
+Phase margin (degrees)           64.5    66.9     72.6    57.6     100.3
+X at 1.3 V (V)                   1.391   1.086    1.241   1.530    1.639
+Ring current at 0.9 V (mA)       2.460   2.049    1.946   3.109    3.138
+Tuning gain (uA/V)               284     248      168     405      222
+===============================  ======  =======  ======  =======  ======
+
+In the band testbench on the extracted core, the VCO spans 1.433 to 2.096 GHz at tt (1.463 to
+2.114 GHz before) and 0.930 to 1.471 GHz at ss_cold (0.923 to 1.460 GHz before). KVCO rose at tt
+to 107 to 161 MHz/V (85 to 126 before). In triode, xmp took part of the tuning leg's step through
+its output conductance instead of its gate voltage, which the ring source copies. At ss_cold KVCO
+is 40 to 73 MHz/V (42 to 71 before), and at ff_hot 131 to 179 MHz/V (46 to 63 before), so
+``kvco_min`` now misses only at the ss corners. The start-up at ss_cold takes 6.94 ns against
+6.75 ns. These figures come from scratch runs of the band and start-up testbenches of this
+revision at those corners, before its CI run.

@@ -11,12 +11,13 @@ if {[info exists cal_corner]} {
 
 # FDIV4 is timed at the corner's highest VCO/4 plus at least 10%. The highest
 # VCO, at code 0 and 1.3 V, was typed in from the band bench's figures
-# (extracted core, CI run of 2026-12-20). It is 1.556 GHz at ss_hot, above the
-# 1.460 GHz of ss_cold, and 3.015 GHz at ff_hot. The ring runs about twice as
-# fast at the fast corner, so each corner is timed at its own highest rate.
+# (extracted core, CI run of this revision on 2026-12-20). It is 1.539 GHz at
+# ss_hot, above the 1.471 GHz of ss_cold, and 2.769 GHz at ff_hot, above the
+# 2.761 GHz of ff_cold. The ring runs about 1.8 times as fast at the fast
+# corner, so each corner is timed at its own highest rate.
 switch -- $corner {
-  slow    { set fdiv4_ghz 0.428 }
-  fast    { set fdiv4_ghz 0.832 }
+  slow    { set fdiv4_ghz 0.424 }
+  fast    { set fdiv4_ghz 0.762 }
   default { error "lo_cal.sdc: unknown corner $corner" }
 }
 

@@ -18,7 +18,7 @@ PRINT_PRECISION = 1e-4
 PARTS = {
     "tuning leg": ("xmt", "xrt", "xmts"),
     "fixed leg": ("xmf", "xrf", "xmd1", "xmd2", "xrr", "xmrs", "xmgo"),
-    "mirror and level shift": ("xmp", "xmfo", "xrs", "xms", "xrb", "xmpx", "xmpb", "xinvp", "xinvn"),
+    "mirror and level shift": ("xmp", "xmfo", "xrs", "xms", "xmsg", "xrb", "xmpx", "xmpb", "xinvp", "xinvn"),
 }
 SOURCE_PART = "ring source"
 GENERATORS = re.compile(r"(_|\.)(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
