@@ -183,7 +183,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - Status
    * - coverage_low
      - ≤ 1.7 GHz
-     - 1.463
+     - 1.433
      - no value
      - no value
      - no value
@@ -192,7 +192,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - not measured
    * - coverage_high
      - ≥ 1.9 GHz
-     - 2.114
+     - 2.096
      - no value
      - no value
      - no value
@@ -206,7 +206,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 22.87 (8 samples)
+     - 21.95 (8 samples)
      - met (extracted core)
    * - overlap
      - ≥ 15 %
@@ -215,24 +215,24 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 42.23 (8 samples)
+     - 56.07 (8 samples)
      - met (extracted core)
    * - kvco_min
      - ≥ 60 MHz/V
-     - 84.69
-     - 42.3
-     - 31.77
-     - 173.4
-     - 45.79
+     - 106.6
+     - 40.11
+     - 44.39
+     - 186.7
+     - 131.2
      -
      - missed (extracted core)
    * - kvco_max
      - ≤ 360 MHz/V
-     - 126.1
-     - 70.93
-     - 52.8
-     - 237.9
-     - 62.84
+     - 161.4
+     - 73.37
+     - 91.01
+     - 270.6
+     - 178.9
      -
      - met (extracted core)
    * - iq_error
@@ -242,7 +242,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 0.4822 (8 samples)
+     - 0.9641 (8 samples)
      - met (extracted core)
    * - iq_error_stretch (stretch)
      - ≤ 1 deg
@@ -251,11 +251,11 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 0.4822 (8 samples)
+     - 0.9641 (8 samples)
      - met (extracted core) (stretch)
    * - function_typical
      - ≥ 5
-     - 10
+     - 9
      -
      -
      -
@@ -264,25 +264,25 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (extracted core)
    * - function
      - ≥ 5
-     - 10
+     - 9
      - 7
-     - 7
+     - 6
      - 13
-     - 14
+     - 13
      -
      - met (extracted core)
    * - startup
      - ≤ 20 ns
-     - 4.416
-     - 6.753
-     - 5.84
-     - 3.138
-     - 3.017
+     - 4.789
+     - 6.944
+     - 6.44
+     - 3.852
+     - 3.675
      -
      - met (extracted core)
    * - power
      - ≤ 12.6 mW
-     - 10.47
+     - 10.66
      -
      -
      -
@@ -291,25 +291,25 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (extracted core)
    * - v2i_stability
      - ≥ 45 deg
-     - 90.33
-     - 50.52
-     - 110
-     - 66.26
-     - no value
+     - 64.49
+     - 66.9
+     - 72.57
+     - 57.58
+     - 100.3
      -
-     - not measured
+     - met (schematic)
    * - phase_noise
      - ≤ -86 dBc/Hz
-     - -99.39
+     - -100.2
      - -104.1
-     - -103
-     - -96.69
-     - -96.5
+     - -103.5
+     - -97
+     - -95.98
      -
      - met (model, on the extracted core)
    * - phase_noise_stretch (stretch)
      - ≤ -90 dBc/Hz
-     - -99.39
+     - -100.2
      -
      -
      -
@@ -318,11 +318,11 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (model, on the extracted core) (stretch)
    * - model_agreement
      - ≤ 3 %
-     - 1.657
-     - 1.534
-     - 1.336
-     - 0.659
-     - 0.714
+     - 1.775
+     - 1.498
+     - 1.419
+     - 0.674
+     - 1.575
      -
      - met (model, on the extracted core)
    * - cal_bench
@@ -345,7 +345,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (RTL)
    * - cal_setup_slack
      - ≥ 0 ns
-     - 0.696
+     - 0.8108
      -
      -
      -
@@ -354,7 +354,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (routed logic)
    * - cal_hold_slack
      - ≥ 0 ns
-     - 0.1357
+     - 0.1482
      -
      -
      -
@@ -372,56 +372,56 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (routed logic)
    * - band_step
      - ≤ 1 %
-     - 0.001148
-     - 0.001754
-     - 0.003234
-     - 0.003842
-     - 0.008724
+     - 0.0005828
+     - 0.001739
+     - 0.001685
+     - 0.002181
+     - 0.002568
      -
      - met (extracted core)
    * - idle_current
      - ≤ 10 uA
      - 0.01973
-     - 0.0004978
-     - 0.0377
-     - 0.006503
+     - 0.0004994
+     - 0.03771
+     - 0.006505
      - 6.435
      -
      - met (extracted core)
    * - v2i_node_x
      - ≥ 1 V
-     - 1.473
-     - 1.094
-     - 1.315
-     - 1.614
-     - 1.739
+     - 1.391
+     - 1.086
+     - 1.241
+     - 1.53
+     - 1.639
      -
      - met (schematic)
    * - v2i_tune_saturation
      - ≥ 0 mV
-     - 770.3
-     - 463.2
-     - 590.4
-     - 944.7
-     - 976
+     - 688.9
+     - 455.4
+     - 516.2
+     - 861.4
+     - 876.3
      -
      - met (schematic)
    * - v2i_fixed_saturation
      - ≥ 0 mV
-     - 737.8
-     - 400.6
-     - 610.1
-     - 860.1
-     - 961.7
+     - 656.4
+     - 392.8
+     - 536
+     - 776.9
+     - 862
      -
      - met (schematic)
    * - v2i_bandwidth
      - ≥ 20 MHz
-     - 485.2
-     - 467.4
-     - 345.4
-     - 729.5
-     - 377.8
+     - 652.3
+     - 552.3
+     - 457.5
+     - 968.4
+     - 654.3
      -
      - met (schematic)
 

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and had only the
 specification and the plan. The table keeps each fault they showed, with its failing case, the
 fix and the test or run that now covers it. After the first cut was measured, the band plan
-was revised and reviewed a second time (cases 11 to 15). Three more cases came up in design work
-(cases 16 to 18). Figures in the last column come from the sign-off run of this revision
+was revised and reviewed a second time (cases 11 to 15). Four more cases came up in design work
+(cases 16 to 19). Figures in the last column come from the sign-off run of this revision
 (``signoff run signoff/ringlo.toml``, the CI run, at the corners tt, ss_cold, ss_hot, ff_cold and
 ff_hot), unless the row names another run. Benches that hold the core simulate the drawn core's
 extracted netlist with the other blocks as schematics, and the V2I benches are schematic.
@@ -32,8 +32,8 @@ Faults in the plan
        fed through res_high_po.
      - Bench ``v2i_dc`` at every corner, rows ``v2i_fixed_saturation`` and ``v2i_node_x``.
        Bench ``band`` at ss_cold and ff_hot
-     - Fixed-leg Vds - Vdsat at least 401 mV (ss_cold), node X at least 1.09 V (ss_cold). The
-       ring current still spreads from 1.61 mA (ss_cold) to 3.84 mA (ff_hot) at code 0 and
+     - Fixed-leg Vds - Vdsat at least 393 mV (ss_cold), node X at least 1.09 V (ss_cold). The
+       ring current still spreads from 1.63 mA (ss_cold) to 3.22 mA (ff_hot) at code 0 and
        0.9 V, see 3
    * - 2
      - Tuning leg leaves saturation inside 0.5 to 1.3 V (flat gain above 0.9 V at ss_cold)
@@ -41,14 +41,14 @@ Faults in the plan
      - Same as 1
      - Bench ``v2i_dc``: row ``v2i_tune_saturation`` and the ratio of largest to smallest local
        gain
-     - Tuning-leg Vds - Vdsat at least 463 mV (ss_cold). Gain ratio 1.39 to 2.11, but 3.40 at
+     - Tuning-leg Vds - Vdsat at least 455 mV (ss_cold). Gain ratio 1.33 to 2.11, but 3.27 at
        ss_cold, where the tuning device carries little current at 0.5 V
    * - 3
      - A spread of 25% cannot hold at code 15 at the fast corners
      - critical
      - Spread budgeted apart for codes 0 and 15, supply removed from the fixed leg
      - Bench ``band`` prints S0 and S15 (``f0_hi_ghz``, ``f15_lo_ghz``) at every corner
-     - Not closed. S0 = 3.01 / 1.46 = 2.07 and S15 = 2.31 / 0.92 = 2.50 (``f0_hi_ghz`` at ff_hot
+     - Not closed. S0 = 2.77 / 1.47 = 1.88 and S15 = 2.05 / 0.93 = 2.21 (``f0_hi_ghz`` at ff_hot
        over ss_cold, ``f15_lo_ghz`` likewise). Coverage fails at ss and ff and stays pending
    * - 4
      - Top and gain budget closes at one point only
@@ -56,22 +56,23 @@ Faults in the plan
      - The tuning budget is a set of inequalities. The model checks them from block runs
      - Bench ``band`` rows ``kvco_max`` and coverage at ff. The model bench prints the margins of
        the inequalities at every corner
-     - ``kvco_max`` met, 238 MHz/V at ff_cold. The top at ff_hot is 3.01 GHz, inside the 3.6 GHz
-       count limit
+     - ``kvco_max`` met, 271 MHz/V at ff_cold. The top at ff_hot is 2.77 GHz, inside the 3.6 GHz
+       count limit. The model bench's margins of the overlap inequality are printed at every
+       corner
    * - 5
      - VBP cannot settle within the start-up time, and its pole is low
      - major
      - Ring source at L = 0.5 um (250 um wide, about 1.2 pF on VBP), VBP driven by the follower
      - Bench ``startup`` prints VBP, VR and buffer settling apart. Bench ``v2i_ac``, row
        ``v2i_bandwidth`` (above 20 MHz)
-     - VBP settles within 1% in 2.9 to 8.1 ns and VR within 5% in 2.6 to 5.4 ns, and the buffer
-       output is steady after 2.4 to 6.8 ns (ss_cold). Bandwidth at least 345 MHz (ss_hot)
+     - VBP settles within 1% in 2.8 to 6.8 ns and VR within 5% in 2.8 to 5.6 ns, and the buffer
+       output is steady after 3.5 to 6.9 ns (ss_cold). Bandwidth at least 458 MHz (ss_hot)
    * - 6
      - FDIV4 at 1.0 GHz fails timing at slow corners
      - major
      - FDIV4 timed at each corner's own highest VCO/4, one toggle flop, Gray counter
-     - Bench ``cal_flow``: slow and fast Liberty corners, FDIV4 at 0.428 and 0.832 GHz, 5% derate
-     - Setup slack 0.696 ns and hold slack 0.136 ns (fast corner), no routing violation
+     - Bench ``cal_flow``: slow and fast Liberty corners, FDIV4 at 0.424 and 0.762 GHz, 5% derate
+     - Setup slack 0.811 ns and hold slack 0.148 ns, no routing violation
    * - 7
      - Successive approximation never counts code 0, and the range flag fires wrongly
      - major
@@ -92,8 +93,8 @@ Faults in the plan
      - Power at tt only, every bench listed, each run logs its CPU time
      - Every deck ends with ``rusage time``, and ``make signoff`` logs the CPU time of each
        configuration
-     - The whole CI run of this revision, on a clean clone, took 5049 s of user and 41 s of system
-       CPU time (85 CPU-minutes) and 15.8 minutes on 8 cores, with the extracted core, the model,
+     - The whole CI run of this revision, on a clean clone, took 5427 s of user and 43 s of system
+       CPU time (91 CPU-minutes) and 15.0 minutes on 8 cores, with the extracted core, the model,
        the calibration bench and the flow, and with the internal step of the band, quad and chain
        benches held to 10 ps. Before quad and chain were held, a run took 146 CPU-minutes. The
        first cut took 167 CPU-minutes
@@ -102,7 +103,7 @@ Faults in the plan
      - minor
      - MODE switches at 40 ns, windows open 25 ns and 55 ns after the start
      - Bench ``chain`` at ss_cold and ss_hot
-     - ``function`` met at every corner, 7 ordered cycles at ss_cold and at ss_hot
+     - ``function`` met at every corner, 7 ordered cycles at ss_cold and 6 at ss_hot
 
 Second review of the band plan
 ------------------------------
@@ -125,10 +126,11 @@ Second review of the band plan
        corner with capacitors low
      - Bench ``band`` prints ``r0``, ``band_ratio`` (B at 0.9 V), ``span0_pct`` and
        ``span15_pct`` at every corner
-     - At the slow corners r0 is 1.041 (ss_cold) and 1.034 (ss_hot). B at 0.9 V is 1.28 (ff_cold)
-       and 1.29 (ff_hot) against 1.38 at tt, lower than on the schematic because the drawn wiring
-       adds to C0. The fine span at code 0 is below r0 - 1 + 0.5% at both slow corners (4.0%
-       against 4.6% at ss_cold, 2.8% against 3.9% at ss_hot), so the plan does not close there
+     - At the slow corners r0 is 1.036 (ss_cold) and 1.034 (ss_hot). B at 0.9 V is 1.28 (ff_cold
+       and ff_hot) against 1.38 at tt, lower than on the schematic because the drawn wiring adds
+       to C0. The fine span at code 0 is 4.2% at ss_cold and 5.0% at ss_hot against r0 - 1 + 0.5%
+       of 4.1% and 3.9%, so the overlap inequality closes there by 0.1 and 1.1 points, and the
+       plan fails on coverage instead
    * - 12
      - A source follower cannot put a copy of the ring rail across its resistor
      - critical
@@ -138,9 +140,9 @@ Second review of the band plan
        current and the stand-in rail at 0.9 V at every corner. Attempts in the design failures
        document
      - Not fixed in the landed circuit, which keeps the first cut's V2I. At 1.62 V and -40 C
-       (ss_cold) the fixed leg's gate sits at 1.36 V, X at 1.12 V, and the mirror input has
-       211 mV of Vds above its Vdsat. The fixed current falls from 0.285 mA (tt) to 0.251 mA
-       there, while the ring's rail in the band bench stays at 1.44 V (1.47 V at tt), so the
+       (ss_cold) the fixed leg's gate sits at 1.36 V, X at 1.11 V, and the mirror input has
+       215 mV of Vds above its Vdsat. The fixed current falls from 0.285 mA (tt) to 0.251 mA
+       there, while the ring's rail in the band bench stays at 1.44 V (1.46 V at tt), so the
        fixed current follows none of the rail's shift and moves with the supply instead. Seven
        attempts are recorded, the best (an integrating tracking loop) reached S0 = 1.57 in a
        study run but failed start-up and bandwidth
@@ -149,8 +151,8 @@ Second review of the band plan
      - major
      - Tuning step as a fixed share of the fixed current
      - Bench ``band`` prints ``span0_pct`` at every corner
-     - Not fixed. The fine span at code 0 is 5.0% at tt, 4.0% at ss_cold, 2.8% at ss_hot, 7.4% at
-       ff_cold and 1.5% at ff_hot. s at ff_cold over s at ss_hot is 2.6, against 1.2 in the plan
+     - Not fixed. The fine span at code 0 is 6.6% at tt, 4.2% at ss_cold, 5.0% at ss_hot, 8.0% at
+       ff_cold and 5.4% at ff_hot. s at ff_cold over s at ss_cold is 1.9, against 1.2 in the plan
    * - 14
      - The passive floor left out the resistor's temperature coefficient
      - minor
@@ -164,8 +166,8 @@ Second review of the band plan
      - minor
      - S0 below 1.89 as a hard ceiling
      - Bench ``band``, ``f0_hi_ghz`` at every corner
-     - Missed. ``f0_hi_ghz`` is 3.01 GHz at ff_hot over 1.46 GHz at ss_cold, S0 = 2.07, above the
-       1.89 ceiling, and 2.77 GHz at ff_cold over 1.56 GHz at ss_hot (1.78). On the previous
+     - ``f0_hi_ghz`` is 2.77 GHz at ff_hot over 1.47 GHz at ss_cold, S0 = 1.88, just below the
+       1.89 ceiling, and 2.76 GHz at ff_cold over 1.54 GHz at ss_hot (1.79). On the previous
        revision's schematic S0 was 1.85. The faster ring needs its rail near 1.45 V, so at
        1.62 V the source is in triode and the slow corners lose the most. The highest top is
        inside the 3.6 GHz limit of the counter
@@ -191,7 +193,7 @@ Cases from design work
        by two long pfets when it is off, so the switch nodes are biased in both states
      - Bench ``band_step``, row ``band_step``: codes 7 and 8 reached while running, against a
        start at that code
-     - Error at most 0.009% (ff_hot), against one code step of about 2%
+     - Error at most 0.003% (ff_hot), against one code step of about 2%
    * - 17
      - Nothing holds VTUNE at band centre during calibration, so the chosen band may not reach
        the target
@@ -212,6 +214,16 @@ Cases from design work
        at every corner, rows ``function`` and ``function_typical``
      - Started correctly at every corner from every state tried. ``function`` met at every
        corner
+   * - 19
+     - The V2I's mirror loop has no unity crossing at ff_hot. The follower's resistor load draws
+       current in proportion to VBP, so its Vgs grows at ff and puts the mirror input in triode
+     - major
+     - The follower's load is a sink biased from the fixed leg's reference g, with a smaller
+       resistor kept for the start-up. The follower is 24 um and the mirror input 31 um. Six
+       attempts are in the design failures
+     - Bench ``v2i_loop`` at every corner, row ``v2i_stability``
+     - ``v2i_stability`` met at every corner, 57.6 degrees (ff_cold) to 100.3 degrees (ff_hot).
+       ``kvco_min`` at ff_hot rose from 46 to 131 MHz/V
 
 Spread breakdown
 ----------------
@@ -439,7 +451,9 @@ Crossed corners
 ``make crossed`` runs each block's shortest benches once at six corners that the specification's
 ranges allow besides the locked ones (``studies/crossed.toml``). The schematic of the previous
 revision (first cut's ring, core with wire estimates) was run. It has not been repeated with the
-faster ring on the extracted core.
+faster ring on the extracted core. The V2I's follower load has changed since (case 19), and the
+crossed corners have not been run again with it, so the V2I loop's failure at ff with high
+passives, 1.98 V and 85 C below is that of the old load.
 
 .. list-table::
    :header-rows: 1
@@ -653,33 +667,51 @@ magnitude.
      - -1.202
      - 3
      - 0
+   * - Faster ring on the extracted core (``make mismatch``)
+     - -0.018
+     - 0.542
+     - 1.108
+     - 1
+     - 0
 
-The band part of the same target, ``band`` over 20 samples at tt (``make mismatch JOBS=4`` on
-the previous revision), gives:
+The last line is ``make mismatch JOBS=5`` on this revision's extracted core, run before the V2I
+follower's load was changed (see the design failures). That change moves the ring current by
+about 2% and leaves the ring, buffer, dividers and mux as they are.
+
+The band part of the same target, ``band`` over 20 samples at tt, gives:
 
 .. list-table:: Band figures over 20 samples at tt
    :header-rows: 1
 
    * - Figure
-     - Mean
+     - Previous revision, mean
+     - Sigma
+     - Worst
+     - Extracted core, mean
      - Sigma
      - Worst
    * - ``step_min_mhz`` (MHz)
      - 25.81
      - 0.48
      - 24.44
+     - 23.07
+     - 0.19
+     - 22.87
    * - ``overlap_min_pct`` (%)
      - 40.95
      - 1.27
      - 37.88
+     - 44.51
+     - 1.64
+     - 39.99
 
-Monotonicity and overlap therefore hold with margin at tt: the worst step is 24 MHz against 0,
-and the worst overlap 38% of a fine span against 15%.
+Monotonicity and overlap therefore hold with margin at tt: on the extracted core the worst step
+is 23 MHz against 0, and the worst overlap 40% of a fine span against 15%.
 
 On the previous revision the row ``iq_error`` is met in every sample, and the stretch row
 ``iq_error_stretch`` is missed in 3 of them. On this revision, with the faster ring on the
-extracted core, the eight samples of the CI run give at most 0.48 degrees. The 50-sample run has
-not been repeated on it. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
+extracted core, the 50 samples of ``make mismatch`` give a sigma of 0.54 degrees and a worst of
+1.11 degrees, with one sample above 1 degree. The aim of 0.4 degrees is not reached. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
 changed here, is now the largest share in the split above (0.26 degrees), ahead of the buffer's
 input inverters (0.22 degrees). A further step needs better matching of the ring's P and N
 halves, a wider buffer front end with the extra load that it puts on the ring, or a loop that

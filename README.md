@@ -35,41 +35,42 @@ by `doc/results.py` from that run.
 <!-- results: made by doc/results.py -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch at tt (worst) | Status |
 |---|---|---|---|---|---|---|---|---|
-| coverage_low | ≤ 1.7 GHz | 1.463 | no value | no value | no value | no value |  | not measured |
-| coverage_high | ≥ 1.9 GHz | 2.114 | no value | no value | no value | no value |  | not measured |
-| monotonic | ≥ 0 MHz |  |  |  |  |  | 22.87 (8 samples) | met (extracted core) |
-| overlap | ≥ 15 % |  |  |  |  |  | 42.23 (8 samples) | met (extracted core) |
-| kvco_min | ≥ 60 MHz/V | 84.69 | 42.3 | 31.77 | 173.4 | 45.79 |  | missed (extracted core) |
-| kvco_max | ≤ 360 MHz/V | 126.1 | 70.93 | 52.8 | 237.9 | 62.84 |  | met (extracted core) |
-| iq_error | ≤ 2 deg |  |  |  |  |  | 0.4822 (8 samples) | met (extracted core) |
-| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 0.4822 (8 samples) | met (extracted core) (stretch) |
-| function_typical | ≥ 5 | 10 |  |  |  |  |  | met (extracted core) |
-| function | ≥ 5 | 10 | 7 | 7 | 13 | 14 |  | met (extracted core) |
-| startup | ≤ 20 ns | 4.416 | 6.753 | 5.84 | 3.138 | 3.017 |  | met (extracted core) |
-| power | ≤ 12.6 mW | 10.47 |  |  |  |  |  | met (extracted core) |
-| v2i_stability | ≥ 45 deg | 90.33 | 50.52 | 110 | 66.26 | no value |  | not measured |
-| phase_noise | ≤ -86 dBc/Hz | -99.39 | -104.1 | -103 | -96.69 | -96.5 |  | met (model, on the extracted core) |
-| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -99.39 |  |  |  |  |  | met (model, on the extracted core) (stretch) |
-| model_agreement | ≤ 3 % | 1.657 | 1.534 | 1.336 | 0.659 | 0.714 |  | met (model, on the extracted core) |
+| coverage_low | ≤ 1.7 GHz | 1.433 | no value | no value | no value | no value |  | not measured |
+| coverage_high | ≥ 1.9 GHz | 2.096 | no value | no value | no value | no value |  | not measured |
+| monotonic | ≥ 0 MHz |  |  |  |  |  | 21.95 (8 samples) | met (extracted core) |
+| overlap | ≥ 15 % |  |  |  |  |  | 56.07 (8 samples) | met (extracted core) |
+| kvco_min | ≥ 60 MHz/V | 106.6 | 40.11 | 44.39 | 186.7 | 131.2 |  | missed (extracted core) |
+| kvco_max | ≤ 360 MHz/V | 161.4 | 73.37 | 91.01 | 270.6 | 178.9 |  | met (extracted core) |
+| iq_error | ≤ 2 deg |  |  |  |  |  | 0.9641 (8 samples) | met (extracted core) |
+| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 0.9641 (8 samples) | met (extracted core) (stretch) |
+| function_typical | ≥ 5 | 9 |  |  |  |  |  | met (extracted core) |
+| function | ≥ 5 | 9 | 7 | 6 | 13 | 13 |  | met (extracted core) |
+| startup | ≤ 20 ns | 4.789 | 6.944 | 6.44 | 3.852 | 3.675 |  | met (extracted core) |
+| power | ≤ 12.6 mW | 10.66 |  |  |  |  |  | met (extracted core) |
+| v2i_stability | ≥ 45 deg | 64.49 | 66.9 | 72.57 | 57.58 | 100.3 |  | met (schematic) |
+| phase_noise | ≤ -86 dBc/Hz | -100.2 | -104.1 | -103.5 | -97 | -95.98 |  | met (model, on the extracted core) |
+| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -100.2 |  |  |  |  |  | met (model, on the extracted core) (stretch) |
+| model_agreement | ≤ 3 % | 1.775 | 1.498 | 1.419 | 0.674 | 1.575 |  | met (model, on the extracted core) |
 | cal_bench | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
 | cal_reset | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
-| cal_setup_slack | ≥ 0 ns | 0.696 |  |  |  |  |  | met (routed logic) |
-| cal_hold_slack | ≥ 0 ns | 0.1357 |  |  |  |  |  | met (routed logic) |
+| cal_setup_slack | ≥ 0 ns | 0.8108 |  |  |  |  |  | met (routed logic) |
+| cal_hold_slack | ≥ 0 ns | 0.1482 |  |  |  |  |  | met (routed logic) |
 | cal_route | ≤ 0 | 0 |  |  |  |  |  | met (routed logic) |
-| band_step | ≤ 1 % | 0.001148 | 0.001754 | 0.003234 | 0.003842 | 0.008724 |  | met (extracted core) |
-| idle_current | ≤ 10 uA | 0.01973 | 0.0004978 | 0.0377 | 0.006503 | 6.435 |  | met (extracted core) |
-| v2i_node_x | ≥ 1 V | 1.473 | 1.094 | 1.315 | 1.614 | 1.739 |  | met (schematic) |
-| v2i_tune_saturation | ≥ 0 mV | 770.3 | 463.2 | 590.4 | 944.7 | 976 |  | met (schematic) |
-| v2i_fixed_saturation | ≥ 0 mV | 737.8 | 400.6 | 610.1 | 860.1 | 961.7 |  | met (schematic) |
-| v2i_bandwidth | ≥ 20 MHz | 485.2 | 467.4 | 345.4 | 729.5 | 377.8 |  | met (schematic) |
+| band_step | ≤ 1 % | 0.0005828 | 0.001739 | 0.001685 | 0.002181 | 0.002568 |  | met (extracted core) |
+| idle_current | ≤ 10 uA | 0.01973 | 0.0004994 | 0.03771 | 0.006505 | 6.435 |  | met (extracted core) |
+| v2i_node_x | ≥ 1 V | 1.391 | 1.086 | 1.241 | 1.53 | 1.639 |  | met (schematic) |
+| v2i_tune_saturation | ≥ 0 mV | 688.9 | 455.4 | 516.2 | 861.4 | 876.3 |  | met (schematic) |
+| v2i_fixed_saturation | ≥ 0 mV | 656.4 | 392.8 | 536 | 776.9 | 862 |  | met (schematic) |
+| v2i_bandwidth | ≥ 20 MHz | 652.3 | 552.3 | 457.5 | 968.4 | 654.3 |  | met (schematic) |
 <!-- end of results -->
 
 A cell reading "no value" is a corner at which no band holds 1.80 GHz, so the range that the row
 describes does not exist there. The sign-off counts such a row as not measured, and it fails. The
 verdict of this revision is SIGNOFF OPEN: it is not signed off, because every row that fails is
-on the pending list. The longer mismatch run (`make mismatch`, 50 quad and 20 band samples) was
-made on the previous revision's schematic core (I/Q sigma 0.54 degrees, worst 1.20 degrees, 3 of
-50 samples above 1 degree) and has not been repeated on the extracted core. The band curves and a
+on the pending list. The longer mismatch run (`make mismatch`, 50 quad and 20 band samples on the
+extracted core, before the last change to the V2I) gives an I/Q sigma of 0.54 degrees and a worst
+of 1.11 degrees, with one sample of 50 above 1 degree, and a worst step of 22.9 MHz and a worst
+overlap of 40% of a fine span over 20 samples. The band curves and a
 start-up are plotted in `doc/band.png` and `doc/startup.png`, and the datasheet is
 `doc/datasheet.rst`.
 
