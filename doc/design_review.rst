@@ -232,9 +232,9 @@ Spread breakdown
 buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
 The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
 script builds its model header itself from the kit's parameter files, with the sign-off's own
-simulator settings. The first table is this revision, with the first cut's V2I and the faster
-ring, on the drawn core's extracted netlist (run of ``make spread`` on this revision, extracted
-core, other blocks schematic).
+simulator settings. The first table is the faster ring on the drawn core's extracted netlist,
+with the V2I's follower still on its resistor load (run of ``make spread`` before the follower
+change of case 19, extracted core, other blocks schematic).
 
 .. list-table:: One factor at a time, this revision (extracted core)
    :header-rows: 1
@@ -449,11 +449,8 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest benches once at six corners that the specification's
-ranges allow besides the locked ones (``studies/crossed.toml``). The schematic of the previous
-revision (first cut's ring, core with wire estimates) was run. It has not been repeated with the
-faster ring on the extracted core. The V2I's follower load has changed since (case 19), and the
-crossed corners have not been run again with it, so the V2I loop's failure at ff with high
-passives, 1.98 V and 85 C below is that of the old load.
+ranges allow besides the locked ones (``studies/crossed.toml``). The run of this revision, with
+the drawn core's extracted netlist and the new V2I follower load, gives:
 
 .. list-table::
    :header-rows: 1
@@ -467,52 +464,53 @@ passives, 1.98 V and 85 C below is that of the old load.
      - Idle current (uA)
      - Held
    * - ss, res and cap low, 1.62 V, -40 C
-     - 54.4
-     - 1.02
-     - 5.28
-     - 9
-     - 0.0004
+     - 65.1
+     - 1.000
+     - 5.70
+     - 7
+     - 0.0005
      - yes
    * - ss, res and cap low, 1.62 V, 85 C
-     - 102.7
-     - 1.25
-     - 4.50
-     - 10
-     - 0.026
+     - 67.6
+     - 1.16
+     - 5.34
+     - 7
+     - 0.038
      - yes
    * - ff, res and cap high, 1.98 V, -40 C
-     - 66.9
-     - 1.65
-     - 4.42
-     - 11
-     - 0.003
+     - 61.5
+     - 1.59
+     - 4.74
+     - 9
+     - 0.007
      - yes
    * - ff, res and cap high, 1.98 V, 85 C
-     - no unity crossing
-     - 1.78
-     - 3.96
-     - 13
-     - 3.10
-     - V2I loop no
-   * - ff, res and cap low, 1.62 V, 85 C
-     - 125.1
-     - 1.29
-     - 3.84
+     - 111.9
+     - 1.70
+     - 4.30
      - 11
-     - 1.51
+     - 6.43
+     - yes
+   * - ff, res and cap low, 1.62 V, 85 C
+     - 68.0
+     - 1.20
+     - 4.45
+     - 11
+     - 2.98
      - yes
    * - ss, res and cap high, 1.98 V, -40 C
-     - 64.5
-     - 1.63
-     - 4.87
+     - 62.5
+     - 1.57
+     - 5.28
      - 9
-     - 0.0009
+     - 0.0008
      - yes
 
-Every block held except the V2I's mirror loop at ff, 1.98 V and 85 C with high passives, where,
-as at the locked ff_hot corner, the mirror input runs in triode and the loop gain stays below
-unity. It stands in the pending list with the locked corner's row. The saturation margins of both
-V2I legs stayed above 320 mV at every crossed corner.
+Every block held at every crossed corner. The tightest figure is node X at 1.3 V with ss devices,
+low passives, 1.62 V and -40 C, which sits at 1.0005 V against the V2I's own row of 1.0 V. The
+saturation margins of both V2I legs stayed above 300 mV. On the previous revision, with the
+resistor load on the follower, the V2I loop had no unity crossing at ff with high passives,
+1.98 V and 85 C, as at the locked ff_hot corner (case 19).
 
 I/Q matching
 ------------
