@@ -70,9 +70,10 @@ verdict of this revision is SIGNOFF OPEN: it is not signed off, because every ro
 on the pending list. The longer mismatch run (`make mismatch`, 50 quad and 20 band samples on the
 extracted core, before the last change to the V2I) gives an I/Q sigma of 0.54 degrees and a worst
 of 1.11 degrees, with one sample of 50 above 1 degree, and a worst step of 22.9 MHz and a worst
-overlap of 40% of a fine span over 20 samples. The band curves and a
-start-up are plotted in `doc/band.png` and `doc/startup.png`, and the datasheet is
-`doc/datasheet.rst`.
+overlap of 40% of a fine span over 20 samples. The band curves, a start-up, the I/Q error of
+the CI run's samples and the phase-noise estimate are plotted in `doc/band.png`,
+`doc/startup.png`, `doc/iq_error.png` and `doc/phase_noise.png`, and the datasheet, which is the
+user guide, is `doc/datasheet.rst`.
 
 ## Set-up
 
