@@ -665,51 +665,50 @@ magnitude.
      - -1.202
      - 3
      - 0
-   * - Faster ring on the extracted core (``make mismatch``)
+   * - Faster ring on the extracted core, V2I follower on its resistor
      - -0.018
      - 0.542
      - 1.108
      - 1
      - 0
+   * - This revision (``make mismatch``)
+     - 0.157
+     - 0.549
+     - 1.364
+     - 2
+     - 0
 
-The last line is ``make mismatch JOBS=5`` on this revision's extracted core, run before the V2I
-follower's load was changed (see the design failures). That change moves the ring current by
-about 2% and leaves the ring, buffer, dividers and mux as they are.
+The last two lines are ``make mismatch`` on the extracted core, before and after the V2I
+follower's load was changed (case 19). The new sink adds a device, so the samples draw a new set
+of mismatches, and the spread is the same within its sampling error.
 
 The band part of the same target, ``band`` over 20 samples at tt, gives:
 
 .. list-table:: Band figures over 20 samples at tt
    :header-rows: 1
 
-   * - Figure
-     - Previous revision, mean
-     - Sigma
-     - Worst
-     - Extracted core, mean
-     - Sigma
-     - Worst
-   * - ``step_min_mhz`` (MHz)
-     - 25.81
-     - 0.48
-     - 24.44
-     - 23.07
-     - 0.19
-     - 22.87
-   * - ``overlap_min_pct`` (%)
-     - 40.95
-     - 1.27
-     - 37.88
-     - 44.51
-     - 1.64
-     - 39.99
+   * - Revision
+     - ``step_min_mhz`` mean, sigma, worst (MHz)
+     - ``overlap_min_pct`` mean, sigma, worst (%)
+   * - Previous revision
+     - 25.81, 0.48, 24.44
+     - 40.95, 1.27, 37.88
+   * - Faster ring on the extracted core, V2I follower on its resistor
+     - 23.07, 0.19, 22.87
+     - 44.51, 1.64, 39.99
+   * - This revision (``make mismatch``)
+     - 22.55, 0.41, 21.95
+     - 57.39, 1.44, 53.60
 
-Monotonicity and overlap therefore hold with margin at tt: on the extracted core the worst step
-is 23 MHz against 0, and the worst overlap 40% of a fine span against 15%.
+Monotonicity and overlap therefore hold with margin at tt: on this revision the worst step is
+22 MHz against 0, and the worst overlap 54% of a fine span against 15%. The overlap grew with
+the V2I change, because the mirror input left triode and the fine span grew with it.
 
 On the previous revision the row ``iq_error`` is met in every sample, and the stretch row
 ``iq_error_stretch`` is missed in 3 of them. On this revision, with the faster ring on the
-extracted core, the 50 samples of ``make mismatch`` give a sigma of 0.54 degrees and a worst of
-1.11 degrees, with one sample above 1 degree. The aim of 0.4 degrees is not reached. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
+extracted core and the new V2I follower load, the 50 samples of ``make mismatch`` give a sigma
+of 0.55 degrees and a worst of 1.36 degrees, with two samples above 1 degree. The aim of 0.4
+degrees is not reached. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
 changed here, is now the largest share in the split above (0.26 degrees), ahead of the buffer's
 input inverters (0.22 degrees). A further step needs better matching of the ring's P and N
 halves, a wider buffer front end with the extra load that it puts on the ring, or a loop that

@@ -67,10 +67,10 @@ by `doc/results.py` from that run.
 A cell reading "no value" is a corner at which no band holds 1.80 GHz, so the range that the row
 describes does not exist there. The sign-off counts such a row as not measured, and it fails. The
 verdict of this revision is SIGNOFF OPEN: it is not signed off, because every row that fails is
-on the pending list. The longer mismatch run (`make mismatch`, 50 quad and 20 band samples on the
-extracted core, before the last change to the V2I) gives an I/Q sigma of 0.54 degrees and a worst
-of 1.11 degrees, with one sample of 50 above 1 degree, and a worst step of 22.9 MHz and a worst
-overlap of 40% of a fine span over 20 samples. The band curves, a start-up, the I/Q error of
+on the pending list. The longer mismatch run (`make mismatch` on this revision, 50 quad and 20
+band samples on the extracted core) gives an I/Q sigma of 0.55 degrees and a worst of 1.36
+degrees, with two samples of 50 above 1 degree, and a worst step of 22.0 MHz and a worst overlap
+of 54% of a fine span over 20 samples. The band curves, a start-up, the I/Q error of
 the CI run's samples and the phase-noise estimate are plotted in `doc/band.png`,
 `doc/startup.png`, `doc/iq_error.png` and `doc/phase_noise.png`, and the datasheet, which is the
 user guide, is `doc/datasheet.rst`.
