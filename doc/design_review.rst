@@ -158,7 +158,7 @@ Second review of the band plan
      - minor
      - Floor recomputed, ss_hot and ff_cold named as the extreme corners for coverage
      - ``make spread`` (table below), before the redesign and for the tracking attempt
-     - The resistor corner moves the frequency by -6% and +6% and temperature by -2% and +4% on
+     - The resistor corner moves the frequency by -6% and +6% and temperature by less than 0.6% on
        this revision (-8% and +9%, -2% and +6% on the previous one). With the tracking loop,
        temperature turned the right way (hot slower)
    * - 15
@@ -232,9 +232,9 @@ Spread breakdown
 buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
 The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
 script builds its model header itself from the kit's parameter files, with the sign-off's own
-simulator settings. The first table is the faster ring on the drawn core's extracted netlist,
-with the V2I's follower still on its resistor load (run of ``make spread`` before the follower
-change of case 19, extracted core, other blocks schematic).
+simulator settings. The first table is this revision, the faster ring on the drawn core's
+extracted netlist with the V2I follower of case 19 (run of ``make spread`` on this revision,
+extracted core, other blocks schematic).
 
 .. list-table:: One factor at a time, this revision (extracted core)
    :header-rows: 1
@@ -245,64 +245,65 @@ change of case 19, extracted core, other blocks schematic).
      - Ring current at code 0, mA
      - VR at code 0, V
    * - typical
-     - 2.117
-     - 1.464
-     - 2.519
-     - 1.482
+     - 2.097
+     - 1.433
+     - 2.484
+     - 1.476
    * - process ss
-     - 1.909
-     - 1.335
-     - 2.343
-     - 1.533
+     - 1.901
+     - 1.320
+     - 2.329
+     - 1.530
    * - process ff
-     - 2.328
-     - 1.587
-     - 2.637
-     - 1.415
+     - 2.284
+     - 1.534
+     - 2.566
+     - 1.403
    * - resistor high
-     - 1.991
-     - 1.366
-     - 2.316
-     - 1.446
+     - 1.965
+     - 1.331
+     - 2.275
+     - 1.439
    * - resistor low
-     - 2.237
-     - 1.559
-     - 2.719
-     - 1.517
+     - 2.223
+     - 1.537
+     - 2.694
+     - 1.513
    * - capacitor high
-     - 2.063
-     - 1.310
-     - 2.521
-     - 1.482
+     - 2.043
+     - 1.282
+     - 2.486
+     - 1.475
    * - capacitor low
-     - 2.185
-     - 1.627
-     - 2.516
-     - 1.484
+     - 2.164
+     - 1.593
+     - 2.481
+     - 1.478
    * - supply 1.62 V
-     - 1.823
-     - 1.259
-     - 1.998
-     - 1.388
+     - 1.831
+     - 1.263
+     - 2.009
+     - 1.390
    * - supply 1.98 V
-     - 2.403
-     - 1.676
-     - 3.082
-     - 1.578
+     - 2.274
+     - 1.553
+     - 2.844
+     - 1.538
    * - -40 C
-     - 2.081
-     - 1.409
-     - 2.452
-     - 1.510
+     - 2.102
+     - 1.425
+     - 2.486
+     - 1.516
    * - 85 C
-     - 2.208
-     - 1.562
-     - 2.696
-     - 1.488
+     - 2.108
+     - 1.459
+     - 2.515
+     - 1.454
 
-The supply is still the largest term (-14% and +14% at code 0), then the process (-10% and +10%)
-and the resistor (-6% and +6%), and the frequency rises with temperature. The ring's rail now
-sits near 1.48 V at tt, so at 1.62 V the source has little headroom left.
+The supply is still the largest term (-13% and +8% at code 0), then the process (-9% and +9%)
+and the resistor (-6% and +6%). Temperature now moves the frequency by less than 0.6%, where it
+moved it by 2% and 4% with the follower on its resistor load. The ring's rail sits near 1.48 V
+at tt, so at 1.62 V the source has little headroom left.
 
 The second table is the previous revision, with the first cut's ring, on its schematic with wire
 estimates (run of ``make spread`` on that revision, schematic).
