@@ -9,23 +9,25 @@ from .quad import OUTPUTS, edges_in, ordered_cycles
 from .waves import crossings, read_wrdata
 
 
-def mode_cycles(time, waves, clock, start, stop, ratio, vdd):
-    """Ordered I/Q cycles at the VCO rate divided by ratio, inside one window."""
+def vco_period(time, clock, start, stop, vdd):
+    """Median period of the VCO clock inside one window."""
     window = (time >= start) & (time <= stop)
     clock_edges = crossings(time[window], clock[window], vdd / 2, 1)
     if len(clock_edges) < 3:
         raise MeasureError(f"the VCO clock has {len(clock_edges)} edges between {start:.3g} and {stop:.3g} s")
-    period = ratio * float(np.median(np.diff(clock_edges)))
+    return float(np.median(np.diff(clock_edges)))
+
+
+def mode_cycles(time, waves, clock, start, stop, ratio, vdd):
+    """Ordered I/Q cycles at the VCO rate divided by ratio, inside one window."""
+    period = ratio * vco_period(time, clock, start, stop, vdd)
     i_edges, q_edges = edges_in(time, waves, start, stop)
     return ordered_cycles(i_edges, q_edges, period)
 
 
 def mode_figures(time, waves, start, stop, vdd):
     """VCO frequency, output frequency and mean I-to-Q lag inside one window."""
-    window = (time >= start) & (time <= stop)
-    clock_edges = crossings(time[window], waves["ck"][window], vdd / 2, 1)
-    if len(clock_edges) < 3:
-        raise MeasureError(f"the VCO clock has {len(clock_edges)} edges between {start:.3g} and {stop:.3g} s")
+    clock_period = vco_period(time, waves["ck"], start, stop, vdd)
     i_edges, q_edges = edges_in(time, waves, start, stop)
     if len(i_edges) < 3:
         raise MeasureError(f"only {len(i_edges)} I edges between {start:.3g} and {stop:.3g} s")
@@ -35,7 +37,7 @@ def mode_figures(time, waves, start, stop, vdd):
         if len(inside) == 1:
             lags.append(360 * (inside[0] - first) / (second - first))
     lag = float(np.mean(lags)) if lags else float("nan")
-    return 1 / float(np.median(np.diff(clock_edges))), 1 / float(np.median(np.diff(i_edges))), lag
+    return 1 / clock_period, 1 / float(np.median(np.diff(i_edges))), lag
 
 
 def main(argv=None):
