@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from lomeas.spread import read_figures  # noqa: E402
 from lomodel import corners  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted" / "lo_core.spice"
 TYPICAL = {"process": "tt", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 27}
 
 # One factor moved at a time. The kit's signoff corners move resistors and capacitors
@@ -44,7 +43,7 @@ def source(included):
     """A bench's include as an absolute path, with the drawn core's extracted netlist for its schematic."""
     path = (ROOT / "benches" / included).resolve()
     if path == ROOT / "cells" / "lo_core.spice":
-        path = EXTRACTED
+        path = corners.EXTRACTED
         if not path.exists():
             raise FileNotFoundError(f"{path} is missing: run signoff extract signoff/lo_core.toml lo_core")
     return path
