@@ -4,46 +4,30 @@
 set ring_nfet sky130_fd_pr__nfet_01v8_lvt
 set ring_pfet sky130_fd_pr__pfet_01v8
 set ring_l 0.15
-set finger_w 4.0
-set drive_nw 8
-set drive_pw 16
-set latch_nw 1
-set latch_pw 2
+set finger_w 3.4
+set drive_nw 10
+set drive_pw 20
+set latch_nw 0.7
+set latch_pw 1.4
+set hold_w 0.42
 
-# Rail source and decoupling
-set source_w 250
-set source_l 0.5
-set source_nf 50
+# Ring sink and decoupling
+set sink_w 640
+set sink_l 0.25
+set sink_nf 128
 set decap_side 30
 
-# Enable and hold devices
+# Enable and hold logic
 set enable_nw 0.42
 set enable_pw 0.84
-set rail_off_w 1
-set detect_nw 1
-set detect_pw 0.42
-set detect_pl 4
-set hold_w 2
+set nor_pw 1
+set nor_nw 0.42
+set nor_long_l 1
 
 # Switched unit
-set unit_cap 1.5
+set unit_cap 2.1
 set switch_w 1
-set pull_down_w 0.42
 set pull_up_w 0.42
-set pull_up_l 0.5
-
-# Buffer input copy
-set copy_cap 4.24
-set copy_nfet sky130_fd_pr__nfet_01v8_lvt
-set copy_n1_w 2.4
-set copy_p1_w 5.2
-set copy_n2_w 2.6
-set copy_p2_w 5.6
-set copy_res_w 0.35
-set copy_res_l 30
-set footer_w 8
-set header_w 16
-set copy_finger_w 2.8
 
 # Track pitches in internal units of 5 nm
 set track_pitch 300
@@ -161,6 +145,7 @@ proc make_device {name model args} {
         dict set info guard_x $guard_x
         dict set info well [bbox [dict get $shapes [expr {[string match *pfet* $model] ? "nwell" : "pwell"}]]]
         dict set info kind [expr {[string match *pfet* $model] ? "p" : "n"}]
+        dict set info li [bbox [dict get $shapes locali]]
     } elseif {[string match *cap_mim* $model]} {
         dict set info top [lindex [dict get $shapes mimcapcontact] 0]
         dict set info tab [lindex [dict get $shapes via3] 0]
@@ -202,17 +187,13 @@ proc fingers {total} {
     return [expr {max(1, int(round($total / $finger_w)))}]
 }
 
-# Split a copy device into the fewest fingers no wider than the copy's finger, each on the 10 nm grid.
-# The copy row's height sets the copy's width along the ring lines, so its fingers stay short.
-proc copy_fingers {total} {
-    global copy_finger_w
-    set count [expr {int(ceil(double($total) / $copy_finger_w - 1e-9))}]
-    while {abs(double($total) * 100 / $count - round(double($total) * 100 / $count)) > 1e-6} { incr count }
-    return $count
+proc mos {name model w l nf} {
+    make_device $name $model w [expr {double($w) / $nf}] l $l nf $nf topc 1 botc 0 min_allc 0 viagl 100 viagr 100
 }
 
-proc mos {name model w l nf} {
-    make_device $name $model w [expr {$w / $nf}] l $l nf $nf topc 1 botc 0 min_allc 0 viagl 100 viagr 100
+# The same device with its source strips left in local interconnect, placed in its twin's stead
+proc mos_li {name model w l nf} {
+    make_device ${name}_li $model w [expr {double($w) / $nf}] l $l nf $nf topc 1 botc 0 min_allc 0 viagl 100 viagr 100 viadrn 0
 }
 
 # Generate every device
@@ -222,26 +203,25 @@ mos ring_pd $ring_nfet $drive_nw $ring_l [fingers $drive_nw]
 mos ring_pu $ring_pfet $drive_pw $ring_l [fingers $drive_pw]
 mos latch_pd $ring_nfet $latch_nw $ring_l [fingers $latch_nw]
 mos latch_pu $ring_pfet $latch_pw $ring_l [fingers $latch_pw]
-mos source sky130_fd_pr__pfet_01v8 $source_w $source_l $source_nf
+# The ring pfets' sources reach VDD through the guard ring in local interconnect, so no metal 1
+# runs beside the drains
+mos_li ring_pu $ring_pfet $drive_pw $ring_l [fingers $drive_pw]
+mos_li latch_pu $ring_pfet $latch_pw $ring_l [fingers $latch_pw]
+mos hold $ring_pfet $hold_w 0.15 1
+mos sink $ring_nfet $sink_w $sink_l $sink_nf
 mos enable_n sky130_fd_pr__nfet_01v8 $enable_nw 0.15 1
 mos enable_p sky130_fd_pr__pfet_01v8 $enable_pw 0.15 1
-mos rail_off sky130_fd_pr__nfet_01v8 $rail_off_w 0.15 1
-mos detect_n sky130_fd_pr__nfet_01v8 $detect_nw 0.15 1
-mos detect_p sky130_fd_pr__pfet_01v8 $detect_pw $detect_pl 1
-mos hold sky130_fd_pr__nfet_01v8 $hold_w 0.15 1
-mos switch sky130_fd_pr__nfet_01v8 $switch_w 0.15 1
-mos pull_down sky130_fd_pr__nfet_01v8 $pull_down_w 0.15 1
-mos pull_up sky130_fd_pr__pfet_01v8 $pull_up_w $pull_up_l 1
-mos copy_n1 $copy_nfet $copy_n1_w 0.15 [copy_fingers $copy_n1_w]
-mos copy_p1 sky130_fd_pr__pfet_01v8 $copy_p1_w 0.15 [copy_fingers $copy_p1_w]
-mos copy_n2 $copy_nfet $copy_n2_w 0.15 [copy_fingers $copy_n2_w]
-mos copy_p2 sky130_fd_pr__pfet_01v8 $copy_p2_w 0.15 [copy_fingers $copy_p2_w]
-mos footer sky130_fd_pr__nfet_01v8 $footer_w 0.15 [copy_fingers $footer_w]
-mos header sky130_fd_pr__pfet_01v8 $header_w 0.15 [copy_fingers $header_w]
+mos nor_n sky130_fd_pr__nfet_01v8 $nor_nw 0.15 1
+mos nor_long sky130_fd_pr__nfet_01v8 $nor_nw $nor_long_l 1
+mos nor_p sky130_fd_pr__pfet_01v8 $nor_pw 0.15 1
+# The pull-downs and the switch share one three-finger device, so that each plate node is one
+# diffusion strip: VSS, PA, PB, VSS
+mos trio sky130_fd_pr__nfet_01v8 [expr {3 * $switch_w}] 0.15 3
+# The two pull-up fingers are the series pair of one plate. Their gates stay apart, so their
+# contacts alternate: the diode's finger at the bottom, the band line's finger at the top.
+make_device pull_up sky130_fd_pr__pfet_01v8 w $pull_up_w l 0.15 nf 2 topc 1 botc 1 min_allc 1 viagl 100 viagr 100
 make_device unit_cap sky130_fd_pr__cap_mim_m3_1 w $unit_cap l $unit_cap wmin $unit_cap lmin $unit_cap
-make_device copy_cap sky130_fd_pr__cap_mim_m3_1 w $copy_cap l $copy_cap
 make_device decap sky130_fd_pr__cap_mim_m3_1 w $decap_side l $decap_side
-make_device copy_res sky130_fd_pr__res_high_po_0p35 w $copy_res_w l $copy_res_l
 
 # Wiring
 
@@ -392,9 +372,14 @@ proc build_row {cell specs tracks {pitch 160} {ends {}}} {
         set sides [expr {[dict exists $ends $net] ? [dict get $ends $net] : "left right"}]
         if {"left" in $sides} { set x1 0 }
         if {"right" in $sides} { set x2 $width_end }
+        # Keep even a one-riser track above the metal 4 minimum area (m4.4a)
+        if {$x2 - $x1 < 360} {
+            set x1 [expr {($x1 + $x2) / 2 - 180}]
+            set x2 [expr {$x1 + 360}]
+        }
         hline metal4 [dict get $levels $net] $x1 $x2 34
     }
-    return [dict create tracks $levels left 0 right $width_end bottom $bottom top [expr {$y - $pitch + 34}]]
+    return [dict create tracks $levels left 0 right $width_end bottom $bottom top [expr {$y - $pitch + 34}] risers $span]
 }
 
 
@@ -417,28 +402,37 @@ lassign [dict get $devices(unit_cap) tab] tab_x1 tab_y1 tab_x2 tab_y2
 set plate_via [expr {$cap_x2 + 80}]
 set column_pitch [even [expr {$plate_x2 + 268 - $cap_x1}]]
 set tallest 0
-foreach name {switch pull_down pull_up} {
+foreach name {trio pull_up} {
     lassign [dict get $devices($name) well] - wy1 - wy2
     set tallest [expr {max($tallest, $wy2 - $wy1)}]
 }
 set row_pitch [even [expr {max($plate_y2 + 268 - $cap_y1, $tallest + 50)}]]
 
 # Place the unit devices in one row between its two caps
+# The band lines need 15 metal 3 tracks between the caps, 1.34 um clear of them (capm.11).
 proc well_of {name} { return [dict get $::devices($name) well] }
-set unit_x(pull_up_a) [expr {$plate_x2 + 40 - [lindex [well_of pull_up] 0]}]
-set unit_x(pull_down_a) [expr {$unit_x(pull_up_a) + [lindex [well_of pull_up] 2] + 100 - [lindex [well_of pull_down] 0]}]
-set unit_x(switch) [expr {$unit_x(pull_down_a) + [lindex [well_of pull_down] 2] + 70 - [lindex [well_of switch] 0]}]
-set unit_x(pull_down_b) [expr {2 * $unit_x(switch) - $unit_x(pull_down_a)}]
-set unit_x(pull_up_b) [expr {2 * $unit_x(switch) - $unit_x(pull_up_a)}]
-set n_column [expr {2 * $unit_x(switch)}]
 set band_pitch 140
+set unit_x(pull_up_a) [expr {$plate_x2 + 40 - [lindex [well_of pull_up] 0]}]
+set packed [expr {$unit_x(pull_up_a) + [lindex [well_of pull_up] 2] + 100 - [lindex [well_of trio] 0]}]
+set unit_x(trio) [even [expr {max($packed, $plate_x2 + 298 + 7 * $band_pitch)}]]
+set unit_x(pull_up_b) [expr {2 * $unit_x(trio) - $unit_x(pull_up_a)}]
+set n_column [expr {2 * $unit_x(trio)}]
 set band_floor -1300
+
+# Tie a source strip to the bottom side of its own guard ring in local interconnect, which keeps
+# the tie out from under the plate lines on metal 2
+proc tie_down {name x y strip_x} {
+    global devices
+    lassign [dict get $devices($name) li] - ly1 - -
+    set strip [lindex [dict get $devices($name) strips] 0]
+    rect locali [expr {$strip_x - 17}] [expr {$y + $ly1}] [expr {$strip_x + 17}] [expr {$y + [lindex $strip 1] + 10}]
+}
 
 proc build_bank {} {
     global devices unit_x n_column column_pitch row_pitch slot_codes band_pitch plate_via band_floor
     global cap_x1 cap_x2 cap_y1 cap_y2 plate_x1 plate_x2 plate_y1 plate_y2 top_x1 top_x2 top_y1 top_y2 tab_x2 tab_y2
     load lo_core_bank
-    set middle $unit_x(switch)
+    set middle $unit_x(trio)
     set rows [llength $slot_codes]
     set last [expr {$rows - 1}]
     set left [expr {-$column_pitch}]
@@ -450,21 +444,27 @@ proc build_bank {} {
         set y [expr {$row * $row_pitch}]
         place unit_cap 0 $y 0
         place unit_cap $n_column $y 180
-        foreach name {pull_up_a pull_down_a pull_down_b pull_up_b} {
-            place [regsub {_[ab]$} $name {}] $unit_x($name) $y
-        }
-        place switch $unit_x(switch) $y
+        place pull_up $unit_x(pull_up_a) $y
+        place trio $unit_x(trio) $y
+        place pull_up $unit_x(pull_up_b) $y h
 
         set t(pua) [terminals pull_up $unit_x(pull_up_a) $y]
-        set t(pda) [terminals pull_down $unit_x(pull_down_a) $y]
-        set t(sw) [terminals switch $unit_x(switch) $y]
-        set t(pdb) [terminals pull_down $unit_x(pull_down_b) $y]
+        set t(trio) [terminals trio $unit_x(trio) $y]
+        # The B side's pair is mirrored, so its gates swap places and its strips stay
         set t(pub) [terminals pull_up $unit_x(pull_up_b) $y]
-        set node_y [expr {[dict get $t(pda) centre] - 3}]
+        set mirrored {}
+        foreach gate [lreverse [dict get $t(pub) gates]] {
+            lassign $gate gx1 gy1 gx2 gy2
+            lappend mirrored [list [expr {2 * $unit_x(pull_up_b) - $gx2}] $gy1 [expr {2 * $unit_x(pull_up_b) - $gx1}] $gy2]
+        }
+        dict set t(pub) gates $mirrored
+        set node_y [expr {[dict get $t(pua) centre] - 3}]
 
         # Join the plate nodes to the bottom plates
-        set pa [list [lindex [dict get $t(pua) strips] 1] [lindex [dict get $t(pda) strips] 0] [lindex [dict get $t(sw) strips] 0]]
-        set pb [list [lindex [dict get $t(sw) strips] 1] [lindex [dict get $t(pdb) strips] 1] [lindex [dict get $t(pub) strips] 0]]
+        # The pull-up pair's outer finger is the plate's diode and its inner finger the band line's
+        # switch, so its outer strip is the plate and its inner strip VDD.
+        set pa [list [lindex [dict get $t(pua) strips] 0] [lindex [dict get $t(trio) strips] 1]]
+        set pb [list [lindex [dict get $t(trio) strips] 2] [lindex [dict get $t(pub) strips] 2]]
         foreach x [concat $pa $pb] { via1 $x $node_y v v }
         hline metal2 $node_y $plate_via [expr {[lindex $pa end] + 26}] 26
         hline metal2 $node_y [expr {[lindex $pb 0] - 26}] [expr {$n_column - $plate_via}] 26
@@ -472,23 +472,38 @@ proc build_bank {} {
         via2 [expr {$n_column - $plate_via}] $node_y h
 
         # Tie sources to their guard rings
-        hline metal1 $node_y [dict get $t(pua) guard] [lindex [dict get $t(pua) strips] 0] 23
-        hline metal1 $node_y [lindex [dict get $t(pda) strips] 1] [expr {2 * $unit_x(pull_down_a) - [dict get $t(pda) guard]}] 23
-        hline metal1 $node_y [dict get $t(pdb) guard] [lindex [dict get $t(pdb) strips] 0] 23
-        hline metal1 $node_y [lindex [dict get $t(pub) strips] 1] [expr {2 * $unit_x(pull_up_b) - [dict get $t(pub) guard]}] 23
+        tie_down pull_up $unit_x(pull_up_a) $y [lindex [dict get $t(pua) strips] 2]
+        tie_down pull_up $unit_x(pull_up_b) $y [lindex [dict get $t(pub) strips] 0]
+        tie_down trio $unit_x(trio) $y [lindex [dict get $t(trio) strips] 0]
+        tie_down trio $unit_x(trio) $y [lindex [dict get $t(trio) strips] 3]
 
-        # Join the gates and drop the band line onto them
-        set gate_ys {}
-        foreach key {pua pda sw pdb pub} {
-            lassign [lindex [dict get $t($key) gates] 0] gx1 gy1 gx2 gy2
-            via1 [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}] h h
-            lappend gate_ys [expr {($gy1 + $gy2) / 2}]
+        # Tie each diode gate down to its plate line
+        foreach key {pua pub} index {0 1} {
+            lassign [lindex [dict get $t($key) gates] $index] gx1 gy1 gx2 gy2
+            set gx [expr {($gx1 + $gx2) / 2}]
+            set gy [expr {($gy1 + $gy2) / 2}]
+            via1 $gx $gy v v
+            vline metal2 $gx [expr {min($node_y, $gy) - 36}] [expr {max($node_y, $gy) + 36}] 26
         }
-        set gate_low [expr {[tcl::mathfunc::min {*}$gate_ys] - 26}]
-        set gate_high [expr {[tcl::mathfunc::max {*}$gate_ys] + 26}]
-        rect metal2 [expr {$unit_x(pull_up_a) - 36}] $gate_low [expr {$unit_x(pull_up_b) + 36}] $gate_high
+
+        # Join the gates on a thin bar above them, away from the plate lines
+        join_gates [dict get $t(trio) gates]
+        set gate_ys {}
+        set gate_xs {}
+        foreach key {pua trio pub} index {1 0 0} {
+            lassign [lindex [dict get $t($key) gates] $index] gx1 gy1 gx2 gy2
+            lappend gate_ys [expr {($gy1 + $gy2) / 2}]
+            lappend gate_xs [expr {($gx1 + $gx2) / 2}]
+        }
+        set bar_y [expr {[tcl::mathfunc::max {*}$gate_ys] + 90}]
+        foreach gx $gate_xs gy $gate_ys {
+            via1 $gx $gy h h
+            vline metal2 $gx $gy [expr {$bar_y + 14}] 14
+        }
+        set band_last [expr {$band_first + ($rows - 1) * $band_pitch}]
+        hline metal2 $bar_y [expr {min([lindex $gate_xs 0], $band_first) - 38}] [expr {max([lindex $gate_xs end], $band_last) + 38}] 28
         set band_x [expr {$band_first + $code * $band_pitch}]
-        set band_y [expr {($gate_low + $gate_high) / 2}]
+        set band_y $bar_y
         via2 $band_x $band_y h
         vline metal3 $band_x [expr {$band_floor - $code * $band_pitch - 42}] [expr {$band_y + 38}] 30
         via3 $band_x [expr {$band_floor - $code * $band_pitch}]
@@ -497,15 +512,12 @@ proc build_bank {} {
     # Run supply rails up the guard rings and wells
     set bottom [expr {-$row_pitch / 2}]
     set top [expr {$last * $row_pitch + $row_pitch / 2 - 60}]
-    foreach name {pull_down_a switch pull_down_b} {
-        set guard [expr {[dict get $devices([regsub {_[ab]$} $name {}]) guard_x]}]
-        foreach x [list [expr {$unit_x($name) + $guard}] [expr {$unit_x($name) - $guard}]] {
-            vline metal1 $x [expr {$bottom - 150}] $top 23
-        }
+    set guard [dict get $devices(trio) guard_x]
+    foreach x [list [expr {$unit_x(trio) + $guard}] [expr {$unit_x(trio) - $guard}]] {
+        vline metal1 $x [expr {$bottom - 150}] $top 23
     }
     set vss_y [expr {$bottom - 130}]
-    hline metal1 $vss_y [expr {$unit_x(pull_down_a) + [dict get $devices(pull_down) guard_x] - 23}] \
-        [expr {$unit_x(pull_down_b) - [dict get $devices(pull_down) guard_x] + 23}] 23
+    hline metal1 $vss_y [expr {$unit_x(trio) + $guard - 23}] [expr {$unit_x(trio) - $guard + 23}] 23
     via1 $middle $vss_y h v
     set floor [expr {$band_floor - $rows * $band_pitch - 100}]
     vline metal2 $middle $floor $vss_y 26
@@ -515,9 +527,8 @@ proc build_bank {} {
         set x0 $unit_x($name)
         rect nwell [expr {$x0 + $wx1}] $wy1 [expr {$x0 + $wx2}] [expr {$last * $row_pitch + $wy2}]
         set guard [dict get $devices(pull_up) guard_x]
-        foreach x [list [expr {$x0 + $guard}] [expr {$x0 - $guard}]] {
-            vline metal1 $x [expr {$vdd_y - 23}] $top 23
-        }
+        # One rail on the side away from the plate line is enough for the guard rings
+        vline metal1 [expr {$x0 - $side * $guard}] [expr {$vdd_y - 23}] $top 23
         hline metal1 $vdd_y [expr {$x0 + $guard - 23}] [expr {$x0 - $guard + 23}] 23
         set plate [expr {$side > 0 ? $plate_via : $n_column - $plate_via}]
         set near [expr {$x0 + $side * $guard}]
@@ -634,7 +645,7 @@ proc build_stage {} {
         foreach name [list $pname $nname] row {p n} {
             lassign [well_of $name] wx1 wy1 wx2 wy2
             set y [expr {$row eq "p" ? $p_bottom - $wy1 : $n_bottom - $wy1}]
-            place $name $x $y
+            place [expr {$row eq "p" ? "${name}_li" : $name}] $x $y
             if {$row eq "p"} {
                 set well_left [expr {min($well_left, $x + $wx1)}]
                 set well_right [expr {max($well_right, $x + $wx2)}]
@@ -645,11 +656,13 @@ proc build_stage {} {
             lassign [strip_rows $t] ys yd
 
             # Drop the sources straight onto the strap, which keeps them clear of the drains
-            set strap [expr {$row eq "p" ? $p_bottom + 71 : $n_bottom + 71}]
+            set strap [expr {$row eq "p" ? $p_bottom + 71 : $n_bottom - 60}]
             set strip_bottom [expr {$y + [lindex [dict get $devices($name) strips] 0 1]}]
             set drain_xs {}
             foreach sx $strips index [lsearch -all $strips *] {
-                if {$index % 2 == 0} {
+                if {$index % 2 == 0 && $row eq "p"} {
+                    tie_down $name $x $y $sx
+                } elseif {$index % 2 == 0} {
                     vline metal1 $sx $strap [expr {$strip_bottom + 10}] 23
                 } else {
                     via1 $sx $yd v [expr {[llength $strips] == 2 ? "v" : "h"}]
@@ -688,11 +701,12 @@ proc build_stage {} {
     }
     rect nwell $well_left $p_bottom $well_right $well_top
 
-    # Run the supply straps along the bottom guard rings
+    # Run VDD along the pfets' bottom guard rings and VS below the nfets' guard rings
+    # The nfets' bodies reach VSS through the substrate alone, because their sources sit on VS.
     set vr_y [expr {$p_bottom + 71}]
-    set vss_y [expr {$n_bottom + 71}]
+    set vs_y [expr {$n_bottom - 60}]
     hline metal1 $vr_y 0 $width 23
-    hline metal1 $vss_y 0 $width 23
+    hline metal1 $vs_y 0 $width 23
 
     # Join the latch gate lines to the outputs, at heights the columns they cross leave free
     set op_y [expr {$p_bottom + 300}]
@@ -726,81 +740,26 @@ proc build_stage {} {
     }
     dict set ports bank_OP [list [lindex $line_x 1] $bottom]
     dict set ports bank_ON [list [lindex $line_x 4] $bottom]
-    return [dict create width $width top $top bottom $bottom vr_y $vr_y vss_y $vss_y ports $ports \
+    return [dict create width $width top $top bottom $bottom vr_y $vr_y vs_y $vs_y ports $ports \
         lines $line_x n_bottom $n_bottom pads $spans]
 }
 set stage [build_stage]
 puts "stage: [dict get $stage width] wide, [expr {[dict get $stage top] - [dict get $stage bottom]}] tall"
-# Buffer input copy
-proc build_copy {} {
-    global devices
-    set row [build_row lo_core_copy [list \
-        [list footer EN VSS foot VSS] [list copy_n1 gate foot first VSS] [list copy_n2 first VSS VSS VSS] \
-        [list header ENB VDD head VDD] [list copy_p1 gate head first VDD] [list copy_p2 first VDD VDD VDD]] \
-        {VSS VDD EN ENB foot head first gate}]
-    set levels [dict get $row tracks]
-    set right [dict get $row right]
-    set middle [expr {$right / 2}]
-
-    # Place the resistor under the row, its ends beyond the devices
-    set res_y [expr {[dict get $row bottom] - 500}]
-    place copy_res $middle $res_y 90
-    set ends {}
-    foreach end [dict get $devices(copy_res) ends] net {first gate} {
-        lassign [turn_rect 90 $end $middle $res_y] x1 y1 x2 y2
-        set x [expr {($x1 + $x2) / 2}]
-        set ty [dict get $levels $net]
-        via1 $x $res_y h h
-        via2 $x $res_y h
-        vline metal3 $x $res_y $ty 42
-        via3 $x $ty
-        lappend ends $x
-    }
-    foreach net {first gate} {
-        hline metal4 [dict get $levels $net] [expr {min(0, [lindex $ends 0] - 42)}] [expr {max($right, [lindex $ends 1] + 42)}] 34
-    }
-    lassign [turn_rect 90 [dict get $devices(copy_res) well] $middle $res_y] left - far -
-    set left [expr {min(0, $left)}]
-    set far [expr {max($right, $far)}]
-
-    set gate_y [dict get $levels gate]
-    # Place the coupling cap above the tracks at the right end, nearest the ring lines
-    set cap_y [expr {$gate_y + 320 - [lindex [dict get $devices(copy_cap) cap] 1]}]
-    set cap_x [expr {$right - [lindex [dict get $devices(copy_cap) plate] 2]}]
-    place copy_cap $cap_x $cap_y 0
-    set info $devices(copy_cap)
-    lassign [turn_rect 0 [dict get $info tab] $cap_x $cap_y] tx1 ty1 tx2 ty2
-    rect metal4 $tx1 [expr {$gate_y - 34}] $tx2 $ty2
-    lassign [turn_rect 0 [dict get $info top] $cap_x $cap_y] cx1 cy1 cx2 cy2
-    rect metal4 $cx1 $cy1 $cx2 $cy2
-    return [dict create tracks $levels left $left right $far bottom [expr {$res_y - 220}] \
-        top [expr {$cy2}] port [list [expr {($cx1 + $cx2) / 2}] $cy2]]
-}
-set copy [build_copy]
-
-# Enable, rail pull-down and hold detector
+# Enable and hold row
+# The row is placed upside down above the ring lines, so the holds come first to land over
+# stages 1 and 2, and the ring nets' tracks come last to sit nearest the ring lines.
 set bias [build_row lo_core_bias [list \
-    [list enable_n EN VSS ENB VSS] [list rail_off ENB VSS VR VSS] [list detect_n VR VSS HOLD VSS] \
-    [list enable_p EN VDD ENB VDD] [list detect_p VR VDD HOLD VDD]] \
-    {VSS VDD EN ENB VR HOLD} $track_pitch]
+    [list hold VDD VDD P VDD] [list hold HOLDB VDD N VDD] [list hold HOLDB VS N1 VDD] [list hold HOLDB VDD P1 VDD] \
+    [list nor_p VS NORM HOLDB VDD] [list nor_p ENB VDD NORM VDD] [list enable_p EN VDD ENB VDD] \
+    [list enable_n EN VSS ENB VSS] [list nor_n ENB VSS HOLDB VSS] [list nor_long VS VSS HOLDB VSS]] \
+    {VSS VDD EN VS ENB NORM HOLDB P1 N1 P N} $track_pitch \
+    [dict create P1 {} N1 {} P {} N {} ENB {} NORM {} HOLDB {}]]
 
-# Rail source
-set source [build_row lo_core_source [list [list source VBP VDDR VR VDDR]] {VDDR VR VBP}]
+# Ring sink
+set sink [build_row lo_core_sink [list [list sink VBN VSSR VS VSS]] {VSSR VS VBN}]
 
 # Core
 puts "assembling lo_core"
-
-proc permutations {items} {
-    if {[llength $items] < 2} { return [list $items] }
-    set result {}
-    foreach item $items {
-        foreach rest [permutations [lsearch -all -inline -not -exact $items $item]] {
-            lappend result [concat [list $item] $rest]
-        }
-    }
-    return $result
-}
-
 load lo_core
 
 # Place the banks side by side and the stages above them, drawn in towards the middle
@@ -813,7 +772,7 @@ set stage_y [expr {$stage_bottom - [dict get $stage bottom]}]
 set stage_nets {{P N P1 N1} {P1 N1 P2 N2} {P2 N2 P N}}
 lassign [dict get $stage ports bank_OP] tap_p -
 lassign [dict get $stage ports bank_ON] tap_n -
-set middle [expr {$bank_pitch + $unit_x(switch)}]
+set middle [expr {$bank_pitch + $unit_x(trio)}]
 for {set k 0} {$k < 3} {incr k} {
     set bank_x($k) [expr {$k * $bank_pitch}]
     put lo_core_bank $bank_x($k) 0
@@ -842,9 +801,10 @@ for {set k 0} {$k < 3} {incr k} {
 
 # Run the ring lines above the stages
 set ring_top [expr {$stage_y + [dict get $stage top]}]
-set ring_nets {P N P2 N2 P1 N1}
+# No line runs beside its own partner, and the lines sit 2.4 um apart
+set ring_nets {P P2 N1 N P1 N2}
 foreach net $ring_nets index [lsearch -all $ring_nets *] {
-    set ring_y($net) [expr {$ring_top + 300 + $index * 240}]
+    set ring_y($net) [expr {$ring_top + 300 + $index * 480}]
 }
 set ring_taps [dict create]
 for {set k 0} {$k < 3} {incr k} {
@@ -856,132 +816,58 @@ for {set k 0} {$k < 3} {incr k} {
         dict lappend ring_taps $net $sx
     }
 }
+set risers [concat {*}[dict values $ring_taps]]
 
-# Place the hold device against stage 1, in line with its nfets, and the bias cell beyond it
-lassign [dict get $devices(hold) well] hold_wx1 hold_wy1 hold_wx2 hold_wy2
-set hold_x [expr {$stage_x(0) - 320 - $hold_wx2}]
-set hold_y [expr {$stage_y + [dict get $stage n_bottom] - $hold_wy1}]
-place hold $hold_x $hold_y
-set t [terminals hold $hold_x $hold_y]
-lassign [dict get $t strips] hold_source hold_drain
-set first [lindex [dict get $devices(hold) strips] 0]
-set strip_bottom [expr {$hold_y + [lindex $first 1]}]
-set strip_top [expr {$hold_y + [lindex $first 2]}]
-vline metal1 $hold_source [expr {$stage_y + [dict get $stage vss_y]}] [expr {$strip_bottom + 10}] 23
+# Place the enable and hold row above the ring lines, its right end over stage 2's inputs
+set bias_width [dict get $bias right]
+set bias_high [dict get $bias top]
+lassign [dict get $stage ports IP] ip_x -
+set bias_x [expr {$stage_x(1) + $ip_x - 300 - $bias_width}]
+set bias_y [expr {[lindex [lsort -integer [lmap net $ring_nets {set ring_y($net)}]] end] + 400 + $bias_high}]
+put lo_core_bias [expr {$bias_x + $bias_width}] $bias_y 180
+proc bias_y_of {net} {
+    global bias bias_y
+    return [expr {$bias_y - [track $bias $net]}]
+}
+proc bias_x_of {x} {
+    global bias_x bias_width
+    return [expr {$bias_x + $bias_width - $x}]
+}
 
-# Take the drain under stage 1's first column to its output line, at the height its sources left free
-set y [expr {($strip_bottom + $strip_top) / 2}]
-set op_x [expr {$stage_x(0) + [lindex [dict get $stage lines] 1]}]
-via1 $hold_drain $y v v
-hline metal2 $y [expr {$hold_drain - 26}] [expr {$op_x + 38}] 26
-via2 $op_x $y h
-vline metal3 $op_x [expr {$y - 38}] [expr {$stage_y + [dict get $stage top]}] 30
-
-# Fill the line to the pads' width up to any pad of the stage's own that is nearer than the
-# metal 3 spacing, so that no notch is left between the two
-foreach pad_y [dict get $stage pads 1] {
-    set pad_y [expr {$stage_y + $pad_y}]
-    if {$pad_y != $y && abs($pad_y - $y) < 76 + 60} {
-        rect metal3 [expr {$op_x - 38}] [expr {min($y, $pad_y)}] [expr {$op_x + 38}] [expr {max($y, $pad_y)}]
+# Drop each hold's ring net onto its ring line, clear of the stage risers and of the row's
+# risers to the ring nets' tracks below its own
+set stage_risers $risers
+set hold_nets {P1 N1 P N}
+foreach net $hold_nets index {0 1 2 3} {
+    set risers $stage_risers
+    foreach lower [lrange $hold_nets [expr {$index + 1}] end] {
+        lappend risers [bias_x_of [lindex [dict get $bias risers $lower] 0]]
     }
-}
-
-# Place the bias cell and bring its hold line over to the gate
-set bias_right [expr {[dict get $bias right]}]
-set gate_x [expr {$hold_x + $hold_wx1 - 200}]
-set bias_x [expr {$gate_x - 400 - $bias_right}]
-set bias_y [expr {$stage_y + [dict get $stage vss_y] + 300 - [dict get $bias bottom]}]
-put lo_core_bias $bias_x $bias_y
-lassign [lindex [dict get $t gates] 0] gx1 gy1 gx2 gy2
-set gate_y [expr {($gy1 + $gy2) / 2}]
-via1 [expr {($gx1 + $gx2) / 2}] $gate_y h h
-hline metal2 $gate_y [expr {$gate_x - 38}] [expr {($gx1 + $gx2) / 2}] 26
-via2 $gate_x $gate_y h
-set y [expr {$bias_y + [track $bias HOLD]}]
-vline metal3 $gate_x [expr {$gate_y - 38}] [expr {$y + 42}] 30
-via3 $gate_x $y
-hline metal4 $y [expr {$bias_x + $bias_right}] [expr {$gate_x + 33}] 34
-
-# Place the buffer input copies above the ring lines, turned so that each cap's top plate faces
-# the ring lines at the copy's lower right
-set copy_nets {P1 N1 P2 N2}
-lassign [dict get $copy port] port_u port_v
-set copy_low [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 1]
-set copy_high [lindex [turn_rect 90 [list [dict get $copy left] [dict get $copy bottom] [dict get $copy right] [dict get $copy top]] 0 0] 3]
-set copy_y [expr {$ring_y(N1) + 400 - $copy_low}]
-set copy_width [expr {[dict get $copy top] - [dict get $copy bottom]}]
-
-# Set where the bias cell's tracks turn up, left of the copies
-foreach net {VSS VDD EN ENB VR} index {0 1 2 3 4} {
-    set link_x($net) [expr {$bias_x - 300 - $index * 200}]
-}
-
-# Choose the order and places of the copies, each drop as far left as its neighbour and its own
-# line allow. The longest extension of a ring line counts four times over the sum of them all.
-# No copy starts left of the floor, because the bias cell's tracks rise to the left of it.
-set copy_pitch [expr {$copy_width + 900}]
-set copy_floor [expr {$link_x(VSS) + 42 + 400 - [dict get $copy bottom]}]
-foreach net $copy_nets {
-    set xs [lsort -integer [dict get $ring_taps $net]]
-    set span($net) [list [lindex $xs 0] [lindex $xs end]]
-}
-set lowest [tcl::mathfunc::min {*}[lmap net $copy_nets {lindex $span($net) 0}]]
-set highest [tcl::mathfunc::max {*}[lmap net $copy_nets {lindex $span($net) 1}]]
-set first_drop [expr {max($lowest - 3 * $copy_pitch, $copy_floor + $port_v + 420)}]
-set best_cost 1e18
-foreach order [permutations $copy_nets] {
-    for {set start $first_drop} {$start <= $highest} {incr start 100} {
-        set drop $start
-        set total 0
-        set longest 0
-        set drops {}
-        foreach net $order {
-            lassign $span($net) a b
-            if {$drops ne {}} { set drop [expr {max($drop + $copy_pitch, $a)}] }
-            set extension [expr {max(0, $a - $drop, $drop - $b)}]
-            set total [expr {$total + $extension}]
-            set longest [expr {max($longest, $extension)}]
-            lappend drops $drop
-        }
-        set cost [expr {4 * $longest + $total}]
-        if {$cost < $best_cost} {
-            set best_cost $cost
-            set best [list $order $drops]
-        }
+    set x [bias_x_of [lindex [dict get $bias risers $net] 0]]
+    set drop $x
+    # Take the nearest clear place on either side
+    for {set step 0} {$step < 200} {incr step} {
+        set drop [expr {$x + (($step % 2) ? -1 : 1) * (($step + 1) / 2) * 20}]
+        # A via may not half overlap the row's own via at the riser
+        if {$drop != $x && abs($drop - $x) < 160} { continue }
+        if {[llength [lmap r $risers {expr {($r != $x && abs($r - $drop) < 180) ? 1 : [continue]}}]] == 0} { break }
     }
-}
-lassign $best copy_order copy_drops
-
-set previous -1e9
-foreach net $copy_order drop $copy_drops {
-    set x [expr {max($drop - 420 - $port_v, $previous + $copy_pitch)}]
-
-    # Keep the drop clear of the stage lines rising to the ring lines
-    set risers [concat {*}[dict values $ring_taps]]
-    while {[llength [lmap r $risers {expr {abs($r - ($x + $port_v + 420)) < 180 ? 1 : [continue]}}]] > 0} {
-        incr x 200
+    set y [bias_y_of $net]
+    if {$drop != $x} {
+        hline metal4 $y [expr {min($x, $drop) - 33}] [expr {max($x, $drop) + 33}] 34
     }
-    put lo_core_copy $x $copy_y 90
-    set previous $x
-    set copy_x($net) $x
-
-    # Take the top plate out past the cap and down to the ring line
-    set px [expr {$x + $port_v}]
-    set py [expr {$copy_y - $port_u}]
-    set drop [expr {$px + 420}]
-    rect metal4 [expr {$px - 40}] [expr {$py - 60}] [expr {$drop + 33}] [expr {$py + 60}]
-    via3 $drop $py
-    vline metal3 $drop [expr {$ring_y($net) - 42}] [expr {$py + 42}] 30
+    via3 $drop $y
+    vline metal3 $drop [expr {$ring_y($net) - 42}] [expr {$y + 42}] 30
     via3 $drop $ring_y($net)
     dict lappend ring_taps $net $drop
+    lappend stage_risers $drop
 }
 
-# Place the supply and control lines on metal 3, right of the banks and copies
+# Place the supply and control lines on metal 3, right of the banks
 set bank_right [expr {$bank_x(2) + [dict get $bank right]}]
-set copy_right [expr {$previous + $copy_width + 1200}]
-set spine_nets {VSS VR VDD ENB EN}
+set spine_nets {VSS VS VDD EN}
 foreach net $spine_nets index [lsearch -all $spine_nets *] {
-    set line($net) [expr {max($bank_right, $copy_right) + 600 + $index * 400}]
+    set line($net) [expr {$bank_right + 600 + $index * 400}]
 }
 set reach [dict create]
 proc tap {net x y} {
@@ -995,6 +881,13 @@ proc tap2 {net x y} {
     dict lappend reach $net $y
 }
 
+# Run the enable row's supply and enable tracks out to the lines
+foreach net {VSS VDD EN VS} {
+    set y [bias_y_of $net]
+    hline metal4 $y [bias_x_of [dict get $bias right]] [expr {$line($net) + 42}] 34
+    tap $net $line($net) $y
+}
+
 # Join the banks' supply and ground to the lines
 set y [dict get $bank vdd_y]
 hline metal4 $y [dict get $bank left] [expr {$line(VDD) + 42}] [lindex [dict get $devices(unit_cap) tab] 3]
@@ -1003,10 +896,10 @@ set y [dict get $bank vss_y]
 hline metal2 $y [expr {[dict get $bank vss_x] - 26}] [expr {$line(VSS) + 38}] 26
 tap2 VSS $line(VSS) $y
 
-# Join the stages' rail and ground straps to the lines
-foreach net {VR VSS} key {vr_y vss_y} {
+# Join the stages' supply and foot straps to the lines
+foreach net {VDD VS} key {vr_y vs_y} {
     set y [expr {$stage_y + [dict get $stage $key]}]
-    hline metal1 $y [expr {$hold_x + $hold_wx1}] [expr {$line($net) + 40}] 23
+    hline metal1 $y $stage_x(0) [expr {$line($net) + 40}] 23
     via1 $line($net) $y h h
     tap2 $net $line($net) $y
 }
@@ -1019,51 +912,21 @@ for {set code 0} {$code < 15} {incr code} {
     hline metal4 $y [expr {[dict get $bank left] - 200}] [expr {$bank_x(2) + $first + 33}] 30
 }
 
-# Take the bias cell's tracks out to its left and up to lines above the copies, so that none of
-# them runs over the stages. The highest line turns up furthest out, so that no two cross.
-set copy_top [expr {$copy_y + $copy_high}]
-foreach net {VSS VDD EN ENB VR} index {0 1 2 3 4} {
-    set link_y($net) [expr {$copy_top + 300 + $index * 240}]
-    set y [expr {$bias_y + [track $bias $net]}]
-    hline metal4 $y $link_x($net) $bias_x 34
-    via3 $link_x($net) $y
-    vline metal3 $link_x($net) [expr {$y - 42}] $link_y($net) 42
-}
-
-# Join the copies' supply and control tracks above them, then run every line across to its own
-foreach net {VSS VDD EN ENB VR} {
-    set y $link_y($net)
-    if {$net ne "VR"} {
-        set v [track $copy $net]
-        foreach net_copy $copy_nets {
-            set x [expr {$copy_x($net_copy) + $v}]
-            vline metal4 $x [expr {$copy_y - 100}] [expr {$y + 33}] 34
-            via3 $x $y
-        }
-    }
-    hline metal3 $y [expr {$link_x($net) - 42}] $copy_right 42
-    via3 $copy_right $y
-    hline metal4 $y $copy_right $line($net) 34
-    tap $net $line($net) $y
-}
-
 # Draw the ring lines
 foreach net $ring_nets {
     set xs [lsort -integer [dict get $ring_taps $net]]
     hline metal4 $ring_y($net) [expr {[lindex $xs 0] - 42}] [expr {[lindex $xs end] + 42}] 34
 }
 
-# Place the rail source and decoupling right of the lines
-set source_x [expr {$line(EN) + 800}]
-set source_y [expr {$stage_y - [dict get $source bottom]}]
-put lo_core_source $source_x $source_y
-foreach net {VR} {
-    set y [expr {$source_y + [track $source $net]}]
-    hline metal4 $y $line($net) $source_x 34
-    tap $net $line($net) $y
-}
-set vbp_y [expr {$source_y + [track $source VBP]}]
-set vddr_y [expr {$source_y + [track $source VDDR]}]
+# Place the sink right of the lines, its foot track level with the stages
+set sink_x [expr {$line(EN) + 800}]
+set sink_y [expr {$stage_y - [dict get $sink bottom]}]
+put lo_core_sink $sink_x $sink_y
+set y [expr {$sink_y + [track $sink VS]}]
+hline metal4 $y $line(VS) $sink_x 34
+tap VS $line(VS) $y
+set vbn_y [expr {$sink_y + [track $sink VBN]}]
+set vssr_y [expr {$sink_y + [track $sink VSSR]}]
 
 # Turn the decoupling cap half a turn so that its bottom plate tab faces the lines
 lassign [dict get $devices(decap) plate] decap_x1 decap_y1 decap_x2 decap_y2
@@ -1074,8 +937,8 @@ lassign [turn_rect 180 [dict get $devices(decap) top] $decap_x $decap_y] x1 y1 x
 rect metal4 $x1 $y1 $x2 $y2
 set y [expr {$decap_y + $decap_y2 + 300}]
 vline metal4 [expr {($x1 + $x2) / 2}] $y2 [expr {$y + 34}] 100
-hline metal4 $y $line(VR) [expr {($x1 + $x2) / 2}] 34
-tap VR $line(VR) $y
+hline metal4 $y $line(VS) [expr {($x1 + $x2) / 2}] 34
+tap VS $line(VS) $y
 lassign [turn_rect 180 [dict get $devices(decap) tab] $decap_x $decap_y] x1 y1 x2 y2
 set y [expr {($y1 + $y2) / 2}]
 hline metal4 $y $line(VSS) $x2 34
@@ -1088,7 +951,7 @@ foreach net [dict keys $reach] {
 }
 
 # Label the ports in the schematic's order
-label_at VBP metal4 [expr {$source_x + 100}] $vbp_y
+label_at VBN metal4 [expr {$sink_x + 100}] $vbn_y
 label_at EN metal3 $line(EN) [lindex [lsort -integer [dict get $reach EN]] 0]
 for {set code 0} {$code < 15} {incr code} {
     label_at BAND$code metal4 [expr {[dict get $bank left] - 140}] $band_y($code)
@@ -1096,8 +959,8 @@ for {set code 0} {$code < 15} {incr code} {
 foreach net {P N} {
     label_at $net metal4 [expr {[lindex [lsort -integer [dict get $ring_taps $net]] 0] - 20}] $ring_y($net)
 }
-label_at VR metal3 $line(VR) [lindex [lsort -integer [dict get $reach VR]] 0]
-label_at VDDR metal4 [expr {$source_x + 100}] $vddr_y
+label_at VS metal3 $line(VS) [lindex [lsort -integer [dict get $reach VS]] 0]
+label_at VSSR metal4 [expr {$sink_x + 100}] $vssr_y
 foreach net {VDD VSS} {
     label_at $net metal3 $line($net) [lindex [lsort -integer [dict get $reach $net]] 0]
 }
