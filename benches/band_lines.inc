@@ -34,3 +34,37 @@ xb13 in13 0 0 VDD VDD B13 sky130_fd_sc_hd__buf_2
 vb14 in14 0 pwl(0 {(code > 14 ? vdd : 0)} {tstep} {(code > 14 ? vdd : 0)} {tstep + 100p} {(next < 0 ? (code > 14 ? vdd : 0) : (next > 14 ? vdd : 0))})
 xb14 in14 0 0 VDD VDD B14 sky130_fd_sc_hd__buf_2
 .ends band_lines
+
+* Thermometer staircase: code 0 until t0 + tcode, then one code more every tcode
+.subckt band_staircase VDD B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 t0=0 tcode=1n
+vs0 st0 0 pwl(0 0 {t0 + 1 * tcode} 0 {t0 + 1 * tcode + 100p} {vdd})
+xs0 st0 0 0 VDD VDD B0 sky130_fd_sc_hd__buf_2
+vs1 st1 0 pwl(0 0 {t0 + 2 * tcode} 0 {t0 + 2 * tcode + 100p} {vdd})
+xs1 st1 0 0 VDD VDD B1 sky130_fd_sc_hd__buf_2
+vs2 st2 0 pwl(0 0 {t0 + 3 * tcode} 0 {t0 + 3 * tcode + 100p} {vdd})
+xs2 st2 0 0 VDD VDD B2 sky130_fd_sc_hd__buf_2
+vs3 st3 0 pwl(0 0 {t0 + 4 * tcode} 0 {t0 + 4 * tcode + 100p} {vdd})
+xs3 st3 0 0 VDD VDD B3 sky130_fd_sc_hd__buf_2
+vs4 st4 0 pwl(0 0 {t0 + 5 * tcode} 0 {t0 + 5 * tcode + 100p} {vdd})
+xs4 st4 0 0 VDD VDD B4 sky130_fd_sc_hd__buf_2
+vs5 st5 0 pwl(0 0 {t0 + 6 * tcode} 0 {t0 + 6 * tcode + 100p} {vdd})
+xs5 st5 0 0 VDD VDD B5 sky130_fd_sc_hd__buf_2
+vs6 st6 0 pwl(0 0 {t0 + 7 * tcode} 0 {t0 + 7 * tcode + 100p} {vdd})
+xs6 st6 0 0 VDD VDD B6 sky130_fd_sc_hd__buf_2
+vs7 st7 0 pwl(0 0 {t0 + 8 * tcode} 0 {t0 + 8 * tcode + 100p} {vdd})
+xs7 st7 0 0 VDD VDD B7 sky130_fd_sc_hd__buf_2
+vs8 st8 0 pwl(0 0 {t0 + 9 * tcode} 0 {t0 + 9 * tcode + 100p} {vdd})
+xs8 st8 0 0 VDD VDD B8 sky130_fd_sc_hd__buf_2
+vs9 st9 0 pwl(0 0 {t0 + 10 * tcode} 0 {t0 + 10 * tcode + 100p} {vdd})
+xs9 st9 0 0 VDD VDD B9 sky130_fd_sc_hd__buf_2
+vs10 st10 0 pwl(0 0 {t0 + 11 * tcode} 0 {t0 + 11 * tcode + 100p} {vdd})
+xs10 st10 0 0 VDD VDD B10 sky130_fd_sc_hd__buf_2
+vs11 st11 0 pwl(0 0 {t0 + 12 * tcode} 0 {t0 + 12 * tcode + 100p} {vdd})
+xs11 st11 0 0 VDD VDD B11 sky130_fd_sc_hd__buf_2
+vs12 st12 0 pwl(0 0 {t0 + 13 * tcode} 0 {t0 + 13 * tcode + 100p} {vdd})
+xs12 st12 0 0 VDD VDD B12 sky130_fd_sc_hd__buf_2
+vs13 st13 0 pwl(0 0 {t0 + 14 * tcode} 0 {t0 + 14 * tcode + 100p} {vdd})
+xs13 st13 0 0 VDD VDD B13 sky130_fd_sc_hd__buf_2
+vs14 st14 0 pwl(0 0 {t0 + 15 * tcode} 0 {t0 + 15 * tcode + 100p} {vdd})
+xs14 st14 0 0 VDD VDD B14 sky130_fd_sc_hd__buf_2
+.ends band_staircase

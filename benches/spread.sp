@@ -7,6 +7,7 @@ Band edges with ring current and rail
 
 .param code=0 vt=1.3
 .csparam vhalf={vdd/2}
+.csparam vsupply={vdd}
 vdd vdd 0 {vdd}
 
 * Enable kick and band lines through standard cells
@@ -18,14 +19,14 @@ xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 ba
 vtune vts 0 {vt}
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
-xv2i vtune en vbp vdd 0 lo_v2i
-* The ring source's own supply pin, read for the ring current
-vring vdd vddr 0
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vddr vdd 0 lo_core
+xv2i vtune en vbn vs vdd 0 lo_v2i
+* The sink's own source pin, read for the ring current
+vring vssr 0 0
+xcore vbn en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vs vssr vdd 0 lo_core
 xbuf p n en ck ckb vdd 0 lo_buffer
 xdiv ck ckb i ib q qb vdd 0 lo_div2
 
-.save v(ck) v(vr) i(vring)
+.save v(ck) v(vs) i(vring)
 .tran 5p 22n
 
 .control
@@ -43,12 +44,13 @@ foreach code 0 15
   let ta = -1
   let tb = -1
   let iring = -1
-  let vrail = -1
+  let vfoot = -1
   meas tran ta when v(ck)=vhalf rise=1 td=17n
   meas tran tb when v(ck)=vhalf rise=4 td=17n
   meas tran iring avg i(vring) from=17n to=22n
-  meas tran vrail avg v(vr) from=17n to=22n
-  if ta > 0 and tb > ta and vrail > 0
+  meas tran vfoot avg v(vs) from=17n to=22n
+  if ta > 0 and tb > ta and vfoot > 0
+    let vrail = vsupply - vfoot
     let f_ghz = 3 / (tb - ta) / 1e9
     let i_ma = 1000 * iring
     echo "f{$code}_ghz = $&f_ghz"

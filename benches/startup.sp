@@ -8,8 +8,8 @@ Start-up from enable
 .param code=0
 vdd vdd 0 {vdd}
 
-* Enable at 1 ns and band lines through standard cells
-ven ena 0 pulse(0 {vdd} 1n 100p 100p 1u 2u)
+* Enable after 100 ns low, band lines through standard cells
+ven ena 0 pulse(0 {vdd} 100n 100p 100p 1u 2u)
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code}
 
@@ -17,13 +17,18 @@ xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 ba
 vtune vts 0 0.9
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
-xv2i vtune en vbp vdd 0 lo_v2i
-xcore vbp en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vr vdd vdd 0 lo_core
-xbuf p n en ck ckb vdd 0 lo_buffer
-xdiv ck ckb i ib q qb vdd 0 lo_div2
+* The blocks have a supply of their own, so the standard cells' current is left out
+vmacro vdd vddm 0
+xv2i vtune en vbn vs vddm 0 lo_v2i
+xcore vbn en band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 p n vs 0 vddm 0 lo_core
+xbuf p n en ck ckb vddm 0 lo_buffer
+xdiv ck ckb i ib q qb vddm 0 lo_div2
 
-.save v(en) v(vbp) v(vr) v(ck)
-.tran 5p 30n
+* No initial conditions: the operating point with EN low is the start
+* Hold the internal step to 20 ps. Against 10 ps the start-up time moved by 0.01 ns and the run
+* took less than half the time, most of it spent while EN is low.
+.save v(en) v(vbn) v(vs) v(ck) i(vmacro) v(xcore.p1) v(xcore.n1)
+.tran 5p 130n 0 20p
 
 .control
 set noaskquit
@@ -32,7 +37,7 @@ foreach code 0 15
   alterparam code=$code
   reset
   run
-  wrdata start{$code}.txt v(en) v(vbp) v(vr) v(ck)
+  wrdata start{$code}.txt v(en) v(vbn) v(vs) v(ck) i(vmacro) v(xcore.p1) v(xcore.n1)
   destroy all
 end
 rusage time

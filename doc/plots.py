@@ -15,7 +15,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from lomeas.band import TUNE_POINTS, read_points  # noqa: E402
-from lomeas.waves import read_wrdata  # noqa: E402
+from lomeas.startup import SIGNALS  # noqa: E402
+from lomeas.waves import crossings, read_wrdata  # noqa: E402
 from results import CORNERS  # noqa: E402
 
 
@@ -43,13 +44,14 @@ def band_plot(runs, out):
 
 
 def startup_plot(runs, out):
-    """Enable, VBP, ring rail and buffer clock at typical, code 0."""
-    time, waves = read_wrdata(runs / "startup" / "tt" / "start0.txt", ("en", "vbp", "vr", "ck"))
+    """Enable, sink gate, ring foot and buffer clock at typical, code 0, from the enable edge."""
+    time, waves = read_wrdata(runs / "startup" / "tt" / "start0.txt", SIGNALS)
+    enable = crossings(time, waves["en"], waves["en"].max() / 2, 1)[0]
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for name in ("en", "vbp", "vr", "ck"):
-        axes.plot(time * 1e9, waves[name], label=name.upper(), linewidth=0.8)
-    axes.set_xlim(0, 12)
-    axes.set_xlabel("time (ns)")
+    for name in ("en", "vbn", "vs", "p1", "ck"):
+        axes.plot((time - enable) * 1e9, waves[name], label=name.upper(), linewidth=0.8)
+    axes.set_xlim(-2, 14)
+    axes.set_xlabel("time from EN (ns)")
     axes.set_ylabel("V")
     axes.set_title("Start-up at tt, code 0, VTUNE 0.9 V (extracted core)")
     axes.grid(alpha=0.3)

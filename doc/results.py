@@ -100,6 +100,10 @@ def table(folder):
         state = status.get(row["about"], "not run")
         bench = row["figure"].split(".")[0]
         source = SOURCES.get(bench, "extracted core" if holds_core(bench) else "schematic")
+        # A bench that ran but gave no value has missed its row there, and the status says so
+        blank = [corner for corner, text in zip(CORNERS, cells) if text == "no value"]
+        if blank and state.startswith("not measured"):
+            state = f"missed (no value at {', '.join(blank)})"
         state = re.sub(r"\b(met|missed)( on the schematic)?(?= |$)", rf"\1 ({source})", state)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         rows.append([name, limit(row), *cells, worst, state])

@@ -14,7 +14,10 @@ CENTRE_GHZ = 1.80
 
 _POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 _RAIL = re.compile(r"^rail\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-RAIL_CODES = (0, 15)
+_SINK = re.compile(r"^sink\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+# Rails at mid tune name the code alone, and the headroom point at the top of the tune adds "top"
+RAIL_POINTS = {(0, 0.9): "0", (15, 0.9): "15", (0, 1.3): "0_top"}
+SINK_POINT = (0, 1.3)
 
 
 def _lines(text, word, pattern):
@@ -45,16 +48,28 @@ def read_points(text):
 
 
 def read_rails(text):
-    """Ring current in mA and rail in V at codes 0 and 15, from 'rail code vt current rail' lines."""
+    """Ring current in mA and rail VDD - VS in V at each rail point, from 'rail code vt current rail' lines."""
     rails = {}
-    for code, _, (current, rail) in _lines(text, "rail", _RAIL):
+    for code, tune, (current, rail) in _lines(text, "rail", _RAIL):
         if current <= 0 or rail <= 0:
-            raise MeasureError(f"code {code}: the ring current or rail measure failed")
-        rails[code] = (1e3 * current, rail)
-    missing = [code for code in RAIL_CODES if code not in rails]
+            raise MeasureError(f"code {code} at {tune} V: the ring current or rail measure failed")
+        rails[(code, tune)] = (1e3 * current, rail)
+    missing = [point for point in RAIL_POINTS if point not in rails]
     if missing:
-        raise MeasureError(f"no rail line for code {missing[0]}")
+        raise MeasureError(f"no rail line for code {missing[0][0]} at {missing[0][1]} V")
     return rails
+
+
+def read_sink(text):
+    """Drain voltage and Vdsat of the sink in V at the headroom point, from 'sink code vt vds vdsat' lines."""
+    sinks = {}
+    for code, tune, (vds, vdsat) in _lines(text, "sink", _SINK):
+        if vds <= 0 or vdsat <= 0:
+            raise MeasureError(f"code {code} at {tune} V: the sink's drain or Vdsat measure failed")
+        sinks[(code, tune)] = (vds, vdsat)
+    if SINK_POINT not in sinks:
+        raise MeasureError(f"no sink line for code {SINK_POINT[0]} at {SINK_POINT[1]} V")
+    return sinks[SINK_POINT]
 
 
 def coverage(freq, centre=CENTRE_GHZ):
@@ -132,8 +147,10 @@ def main(argv=None):
         freq = read_points(text)
         values = figures(freq)
         rails = read_rails(text)
-        for code in RAIL_CODES:
-            values[f"i{code}_ma"], values[f"vr{code}_v"] = rails[code]
+        for point, name in RAIL_POINTS.items():
+            values[f"i{name}_ma"], values[f"rail{name}_v"] = rails[point]
+        vds, vdsat = read_sink(text)
+        values.update({"sink_vds_v": vds, "sink_vdsat_v": vdsat, "sink_margin_mv": 1e3 * (vds - vdsat)})
     except (OSError, MeasureError) as error:
         print(f"error: band: {error}", file=sys.stderr)
         return 1

@@ -37,22 +37,47 @@ def clock_start(time, clock, vdd, swing=0.9, period_tolerance=0.02):
     return float(rises[last_bad[-1] + 1]) if len(last_bad) else float(rises[0])
 
 
+SIGNALS = ("en", "vbn", "vs", "ck", "supply", "p1", "n1")
+# Enable-low figures are read over this time before the enable edge
+IDLE_WINDOW = (50e-9, 1e-9)
+
+
+def idle_figures(time, waves, t_en):
+    """Mean supply current in uA over the idle window, and P1 - N1 in V at its end."""
+    start, stop = t_en - IDLE_WINDOW[0], t_en - IDLE_WINDOW[1]
+    if start < time[0]:
+        raise MeasureError(f"the record holds only {1e9 * (t_en - time[0]):.1f} ns of enable low")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the idle window holds fewer than two points")
+    current = np.trapezoid(waves["supply"][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+    hold = float(np.interp(stop, time, waves["p1"]) - np.interp(stop, time, waves["n1"]))
+    return 1e6 * current, hold
+
+
 def figures(path, vdd):
-    """Start-up figures of one record, in ns from the enable edge."""
-    time, waves = read_wrdata(path, ("en", "vbp", "vr", "ck"))
+    """Start-up figures of one record, in ns from the enable edge, with the enable-low figures before it."""
+    time, waves = read_wrdata(path, SIGNALS)
     enable = crossings(time, waves["en"], vdd / 2, 1)
     if len(enable) != 1:
         raise MeasureError(f"{path}: expected one enable edge, found {len(enable)}")
     t_en = float(enable[0])
+    idle_ua, hold_v = idle_figures(time, waves, t_en)
     return {
-        "t_vbp_ns": (settle_time(time, waves["vbp"], 0.01) - t_en) * 1e9,
-        "t_vr_ns": (settle_time(time, waves["vr"], 0.05) - t_en) * 1e9,
+        "idle_low_ua": idle_ua,
+        "p1_n1_v": hold_v,
+        "t_vbn_ns": (settle_time(time, waves["vbn"], 0.01) - t_en) * 1e9,
+        "t_vs_ns": (settle_time(time, waves["vs"], 0.05) - t_en) * 1e9,
         "t_start_ns": (clock_start(time, waves["ck"], vdd) - t_en) * 1e9,
     }
 
 
+# The hold's P1 - N1 is worst where it is smallest, every other figure where it is largest
+WORST = {"p1_n1_v": min}
+
+
 def main(argv=None):
-    """Print the slowest start-up figures over records of en, vbp, vr and ck."""
+    """Print the worst start-up figures over records of en, vbn, vs, ck, supply current, p1 and n1."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 2:
         print("usage: python3 -m lomeas.startup VDD WAVES...", file=sys.stderr)
@@ -66,7 +91,8 @@ def main(argv=None):
     for path, values in zip(argv[1:], runs):
         print(f"{path}: " + ", ".join(f"{name} {value:.3f}" for name, value in values.items()))
     for name in runs[0]:
-        print(f"{name} = {max(values[name] for values in runs):.4g}")
+        worst = WORST.get(name, max)
+        print(f"{name} = {worst(values[name] for values in runs):.4g}")
     return 0
 
 

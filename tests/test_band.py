@@ -11,8 +11,13 @@ def plan(top=2.6, ratio=1.04, span=0.08):
     return np.outer(centre, [1 - span / 2, 1.0, 1 + span / 2])
 
 
-def log_text(freq, periods=3, rails=((0, 1.9e-3, 1.40), (15, 1.8e-3, 1.38))):
-    lines = [f"rail {code} 0.9 {current:.6g} {rail:.6g}" for code, current, rail in rails]
+RAILS = ((0, 0.9, 1.9e-3, 1.40), (15, 0.9, 1.8e-3, 1.38), (0, 1.3, 2.1e-3, 1.44))
+
+
+def log_text(freq, periods=3, rails=RAILS, sink=(0.25, 0.12)):
+    lines = [f"rail {code} {tune} {current:.6g} {rail:.6g}" for code, tune, current, rail in rails]
+    if sink:
+        lines.append(f"sink 0 1.3 {sink[0]:.6g} {sink[1]:.6g}")
     for code, row in enumerate(freq):
         for tune, f in zip(band.TUNE_POINTS, row):
             first = 7e-9
@@ -127,24 +132,45 @@ def test_uncovered_centre_leaves_out_only_the_coverage(tmp_path, capsys):
 
 
 def test_rails_read_in_milliamps():
-    rails = band.read_rails(log_text(plan(), rails=((0, 2.0e-3, 1.4), (15, 1.0e-3, 1.3))))
-    assert rails[0] == pytest.approx((2.0, 1.4))
-    assert rails[15] == pytest.approx((1.0, 1.3))
+    rails = band.read_rails(log_text(plan(), rails=((0, 0.9, 2.0e-3, 1.4), (15, 0.9, 1.0e-3, 1.3), (0, 1.3, 2.2e-3, 1.45))))
+    assert rails[(0, 0.9)] == pytest.approx((2.0, 1.4))
+    assert rails[(15, 0.9)] == pytest.approx((1.0, 1.3))
+    assert rails[(0, 1.3)] == pytest.approx((2.2, 1.45))
 
 
 def test_missing_rail_fails():
     with pytest.raises(MeasureError):
-        band.read_rails(log_text(plan(), rails=((0, 2.0e-3, 1.4),)))
+        band.read_rails(log_text(plan(), rails=((0, 0.9, 2.0e-3, 1.4), (15, 0.9, 1.0e-3, 1.3))))
 
 
 def test_failed_rail_measure_fails():
     with pytest.raises(MeasureError):
-        band.read_rails(log_text(plan(), rails=((0, -1, 1.4), (15, 1.0e-3, 1.3))))
+        band.read_rails(log_text(plan(), rails=((0, 0.9, -1, 1.4), (15, 0.9, 1.0e-3, 1.3), (0, 1.3, 2e-3, 1.4))))
 
 
 def test_garbled_rail_fails():
     with pytest.raises(MeasureError):
         band.read_rails("rail 0 0.9 1.9e-3\nrail 15 0.9 1.8e-3 1.38")
+
+
+def test_sink_margin_sign(tmp_path, capsys):
+    for (vds, vdsat), margin in (((0.30, 0.12), "180"), ((0.12, 0.30), "-180")):
+        path = tmp_path / "run.log"
+        path.write_text(log_text(plan(), sink=(vds, vdsat)))
+        assert band.main([str(path)]) == 0
+        assert f"sink_margin_mv = {margin}\n" in capsys.readouterr().out
+
+
+def test_missing_sink_line_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(plan(), sink=None))
+    assert band.main([str(path)]) == 1
+    assert "no sink line" in capsys.readouterr().err
+
+
+def test_failed_sink_measure_fails():
+    with pytest.raises(MeasureError):
+        band.read_sink(log_text(plan(), sink=(0.25, -1)))
 
 
 def test_band_ratio_of_a_known_plan():
@@ -155,7 +181,7 @@ def test_band_ratio_of_a_known_plan():
 
 def test_main_prints_rails(tmp_path, capsys):
     path = tmp_path / "run.log"
-    path.write_text(log_text(plan(), rails=((0, 2.0e-3, 1.4), (15, 1.0e-3, 1.3))))
+    path.write_text(log_text(plan(), rails=((0, 0.9, 2.0e-3, 1.4), (15, 0.9, 1.0e-3, 1.3), (0, 1.3, 2.2e-3, 1.45))))
     assert band.main([str(path)]) == 0
     out = capsys.readouterr().out
-    assert "i0_ma = 2\n" in out and "vr15_v = 1.3\n" in out
+    assert "i0_ma = 2\n" in out and "rail15_v = 1.3\n" in out and "i0_top_ma = 2.2\n" in out
