@@ -59,8 +59,10 @@ def header(process, vdd, temp, res, cap, kit=None, rescap=None):
     return "\n".join(lines) + "\n"
 
 
-def netlist(extracted=EXTRACTED, root=ROOT):
-    """The drawn core's extracted netlist and the schematic of the blocks around it."""
+def netlist(extracted=EXTRACTED, root=ROOT, schematic=False):
+    """The drawn core's extracted netlist, or its schematic, and the schematic of the blocks around it."""
+    if schematic:
+        extracted = root / "cells" / "lo_core.spice"
     if not extracted.exists():
         raise ModelError(f"{extracted} is missing: run signoff extract signoff/lo_core.toml lo_core")
     parts = [extracted.read_text()]

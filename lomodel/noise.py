@@ -20,7 +20,9 @@ PARTS = {
     "fixed leg": ("xmf", "xrf", "xmd1", "xmd2", "xrr", "xmrs", "xmgo"),
     "mirror and level shift": ("xmp", "xmfo", "xrs", "xms", "xmsg", "xrb", "xmpx", "xmpb", "xinvp", "xinvn"),
 }
-SOURCE_PART = "ring source"
+# V2I devices listed in no part above (the servo, the reference and any later device) are summed here
+REST_PART = "servo and reference"
+SINK_PART = "ring sink"
 GENERATORS = re.compile(r"(_|\.)(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs|thermal)$")
 
 
@@ -58,19 +60,16 @@ def tuning_path(contributions, resistances, temp_c):
         device = device_of(key)
         if device:
             devices[device] = devices.get(device, 0.0) + value ** 2
-    parts = {name: 0.0 for name in (*PARTS, SOURCE_PART, "resistor thermal added")}
+    parts = {name: 0.0 for name in (*PARTS, REST_PART, SINK_PART, "resistor thermal added")}
     probes = 0.0
     for device, power in devices.items():
         owner, name = device.split(".", 1)
         if owner == "xcore":
-            parts[SOURCE_PART] += power
+            parts[SINK_PART] += power
         elif owner == "xv2i" and name.startswith("rzx"):
             probes += power
         elif owner == "xv2i":
-            part = next((part for part, names in PARTS.items() if name in names), None)
-            if part is None:
-                raise ModelError(f"V2I device {name} belongs to no part of the tuning path")
-            parts[part] += power
+            parts[next((part for part, names in PARTS.items() if name in names), REST_PART)] += power
 
     # Compare each resistor's 4kT/R at the output with what the kit reports
     checks = {}
@@ -91,6 +90,16 @@ def tuning_path(contributions, resistances, temp_c):
     if total <= 0 or abs(listed - total) > 0.05 * total:
         raise ModelError(f"tuning-path noise by part ({listed:.3g}) does not add up to its total ({total:.3g}) A^2/Hz")
     return total, parts, checks
+
+
+def largest_devices(contributions, count=3):
+    """The devices with the most output noise power (A^2/Hz), largest first, probes left out."""
+    devices = {}
+    for key, value in contributions.items():
+        device = device_of(key)
+        if device and not device.split(".", 1)[1].startswith("rzx"):
+            devices[device] = devices.get(device, 0.0) + value ** 2
+    return sorted(devices.items(), key=lambda item: -item[1])[:count]
 
 
 def fm_phase_noise(current_psd, gain_hz_per_a, offset_hz=OFFSET_HZ):
@@ -123,14 +132,14 @@ def estimate(tuning_psd, gain_hz_per_a, node_psd, node_capacitance, rail, offset
     This is an estimate, not a periodic noise analysis, which ngspice does not have. Two parts
     are added as powers:
 
-    * FM from the tuning path: the current noise S_I of both V2I legs, the mirror, the level
-      shift and the ring source at the offset, times (df/dI)^2, gives S_f, and
+    * FM from the tuning path: the current noise S_I of the V2I (both legs, the reference
+      and the servo) and of the ring sink at the offset, times (df/dI)^2, gives S_f, and
       L = S_f / (2 fm^2).
     * The ring devices, by the impulse sensitivity function (Hajimiri and Lee, "A general
       theory of phase noise in electrical oscillators", section on ring oscillators):
       L = Gamma_rms^2 * nodes * i_n^2/df / (2 q_max^2 dw^2), with the node noise current
       from .noise at a stage's switching point (outputs at the trip point, inputs at the
-      rails) and q_max = C_node * VR.
+      rails) and q_max = C_node * V, V being the ring's voltage VDD - VS.
 
     Divide-by-2 takes 6 dB off.
     """

@@ -5,8 +5,10 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import ModelError
-from .band import CODES, TUNE_POINTS
+from .band import CODES, TUNE_POINTS, plan_rows
 from .blocks import Setup, build_model
 from .corners import ROOT, corner_settings, header, netlist
 
@@ -44,7 +46,7 @@ def read_table(text):
     return rows
 
 
-def corner_table(corner, folder, cells_text):
+def corner_table(corner, folder, cells_text, source="the extracted lo_core and the schematic V2I and buffer"):
     """Run the block runs of one corner and return its band table text."""
     settings = corner_settings(corner)
     folder.mkdir(parents=True, exist_ok=True)
@@ -52,24 +54,34 @@ def corner_table(corner, folder, cells_text):
     (folder / "cells.spice").write_text(cells_text)
     setup = Setup(header=folder / "header.spice", netlist=folder / "cells.spice",
                   cells=ROOT / "cells" / "lo_core.spice", vdd=settings["vdd"], folder=folder)
-    model = build_model(setup)
-    return format_table(corner, settings, model.table(), "the extracted lo_core and the schematic V2I and buffer")
+    return format_table(corner, settings, build_model(setup).table(), source)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m lomodel.tables", description=__doc__)
     parser.add_argument("--out", required=True, type=Path, help="folder for ss_cold.tab, tt.tab and ff_hot.tab")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "model_tables", help="folder for the block runs")
+    parser.add_argument("--schematic", action="store_true", help="use the core's schematic instead of its extracted netlist")
     args = parser.parse_args(argv)
+    source = f"the {'schematic' if args.schematic else 'extracted'} lo_core and the schematic V2I and buffer"
     try:
-        cells_text = netlist()
+        cells_text = netlist(schematic=args.schematic)
         args.out.mkdir(parents=True, exist_ok=True)
+        found = {}
         for corner in CORNERS:
             print(f"tables: block runs at {corner}", flush=True)
-            text = corner_table(corner, args.work / corner, cells_text)
-            read_table(text)
+            text = corner_table(corner, args.work / corner, cells_text, source)
+            found[corner] = (np.array(read_table(text)), corner_settings(corner)["cap"])
             (args.out / f"{corner}.tab").write_text(text)
             print(f"tables: wrote {args.out / (corner + '.tab')}", flush=True)
+
+        # Check the tuning plan on the model's tables
+        for row in plan_rows(found):
+            bound = "at most" if row.upper else "at least"
+            verdict = "met" if row.met else "missed"
+            unit = f" {row.unit}" if row.unit else ""
+            print(f"tables: plan row {row.name} at {row.corner}: {row.value:.4g}{unit}, "
+                  f"{bound} {row.bound:.4g}, {verdict}", flush=True)
     except (ModelError, OSError) as error:
         print(f"error: tables: {error}", file=sys.stderr)
         return 1

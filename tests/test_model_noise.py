@@ -56,7 +56,7 @@ def test_tuning_path_of_a_recorded_run():
     assert 0.3 < trip < 1.0
     assert stage == {"op": pytest.approx(1.56017e-11), "on": pytest.approx(2.21176e-11)}
     assert 50e-12 < math.sqrt(total) < 300e-12
-    assert parts["ring source"] > 0 and parts["tuning leg"] > 0
+    assert parts["ring sink"] > 0 and parts["tuning leg"] > 0
     assert total < contributions["onoise_spectrum"] ** 2
 
 
@@ -93,9 +93,20 @@ def test_missing_probe_fails():
         noise.tuning_path(contributions, resistances, 85.0)
 
 
-def test_unknown_v2i_device_fails():
+def test_unlisted_v2i_device_counts_as_servo_and_reference():
+    print("a servo device that no part names, added to the recorded run")
     contributions, _, _, resistances = recorded()
-    contributions["onoise.m.xv2i.xnew.msky130_fd_pr__nfet_01v8"] = 1e-11
+    before, parts_before, _ = noise.tuning_path(contributions, resistances, 85.0)
+    contributions["onoise.m.xv2i.xservo.msky130_fd_pr__nfet_01v8"] = 3e-11
+    contributions["onoise_spectrum"] = math.sqrt(contributions["onoise_spectrum"] ** 2 + 9e-22)
+    total, parts, _ = noise.tuning_path(contributions, resistances, 85.0)
+    assert parts["servo and reference"] == pytest.approx(parts_before["servo and reference"] + 9e-22, rel=1e-9)
+    assert total == pytest.approx(before + 9e-22, rel=1e-9)
+
+
+def test_parts_that_miss_the_total_fail():
+    contributions, _, _, resistances = recorded()
+    contributions["onoise.m.xv2i.xservo.msky130_fd_pr__nfet_01v8"] = 1e-10
     with pytest.raises(ModelError):
         noise.tuning_path(contributions, resistances, 85.0)
 
@@ -128,3 +139,12 @@ def test_probe_beside_each_v2i_resistor(tmp_path):
     assert "gzxrt st ts zxrt 0 1" in text and "rzxrt zxrt 0 1" in text
     assert "gzxrb x fg zxrb 0 1" in text
     assert blocks.v2i_resistors(setup) == [("xrt", "0.69", "27"), ("xrb", "1.41", "2")]
+
+
+def test_largest_devices_in_order():
+    contributions = {"onoise_spectrum": 1.0, "onoise.m.xv2i.xa.msky130_fd_pr__nfet_01v8": 2e-12,
+                     "onoise.m.xv2i.xa.msky130_fd_pr__nfet_01v8.1overf": 1e-12,
+                     "onoise.m.xv2i.xb.msky130_fd_pr__nfet_01v8": 3e-12, "onoise_r.xv2i.rzxrb": 9e-12,
+                     "onoise.m.xcore.xsink.msky130_fd_pr__nfet_01v8_lvt": 1e-12}
+    assert [device for device, _ in noise.largest_devices(contributions, 2)] == ["xv2i.xb", "xv2i.xa"]
+    assert noise.largest_devices(contributions)[1][1] == pytest.approx(5e-24)
