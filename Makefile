@@ -52,12 +52,12 @@ mismatch: mismatch-quad mismatch-band
 mismatch-quad:
 	@echo "== quad, 50 samples at tt"
 	-signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j $(JOBS) --out $(MISMATCH_OUT)/quad
-	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/quad quad iq_signed_deg:abs
+	$(PYTHON) -m lomeas.mismatch $(MISMATCH_OUT)/quad quad iq_signed_deg:abs
 
 mismatch-band:
 	@echo "== band, 20 samples at tt"
 	-signoff sim signoff/ringlo.toml band --corner tt --samples 20 -j $(JOBS) --out $(MISMATCH_OUT)/band
-	$(PYTHON) -m lomeas.spread $(MISMATCH_OUT)/band band step_min_mhz:min overlap_min_pct:min
+	$(PYTHON) -m lomeas.mismatch $(MISMATCH_OUT)/band band step_min_mhz:min overlap_min_pct:min
 
 clean:
 	rm -rf build spec

@@ -634,7 +634,7 @@ commands below, each run into its own folder, and read from each sample's log:
 .. code-block:: text
 
    signoff sim signoff/ringlo.toml quad --corner tt --samples 50 -j 3 --out /tmp/iq_final50
-   python3 -m lomeas.spread /tmp/iq_final50 quad iq_signed_deg:abs
+   python3 -m lomeas.mismatch /tmp/iq_final50 quad iq_signed_deg:abs
 
 ``make mismatch-quad`` runs the same pair into ``MISMATCH_OUT``. Worst is the sample of largest
 magnitude.

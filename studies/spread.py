@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from lomeas.spread import read_figures  # noqa: E402
+from lomeas.mismatch import read_figures  # noqa: E402
 from lomodel import corners  # noqa: E402
 
 TYPICAL = {"process": "tt", "res": "nom", "cap": "nom", "vdd": 1.8, "temp": 27}

@@ -89,7 +89,7 @@ def main(argv=None):
     """Print the mean, sigma and worst of figures over the samples of one bench."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 3:
-        print("usage: python3 -m lomeas.spread OUT BENCH FIGURE:WORST [FIGURE:WORST ...]", file=sys.stderr)
+        print("usage: python3 -m lomeas.mismatch OUT BENCH FIGURE:WORST [FIGURE:WORST ...]", file=sys.stderr)
         print("WORST is abs (largest magnitude), min or max", file=sys.stderr)
         return 2
     out, bench, words = argv[0], argv[1], argv[2:]
@@ -105,7 +105,7 @@ def main(argv=None):
             table.append((name, *summary(values, worst)))
             print(f"{bench}: {name} read from every sample", flush=True)
     except (OSError, MeasureError) as error:
-        print(f"error: spread: {error}", file=sys.stderr)
+        print(f"error: mismatch: {error}", file=sys.stderr)
         return 1
 
     # Print one row per figure
