@@ -90,7 +90,7 @@ with the schematic V2I and buffer), and then two Icarus testbenches:
   FDIV4 stopped. It prints ``cal_bench.unknown_outputs``.
 
 The planted fault ``cal_compare_reversed`` turns the nearer-neighbour comparison round, so that
-the search keeps the farther band. The bench reports 145 failures with it.
+the search keeps the farther band. The bench reports more than a hundred failures with it (123 on the model's tables of the schematic core).
 
 Implementation
 --------------
@@ -111,22 +111,53 @@ flow's extracted parasitics. Both corners carry a 5% derate (0.95 early, 1.05 la
    * - slow
      - sky130_fd_sc_hd__ss_100C_1v60
      - 32 MHz
-     - 0.424 GHz (2.358 ns)
+     - 0.423 GHz (2.363 ns)
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - 32 MHz
-     - 0.762 GHz (1.312 ns)
+     - 0.761 GHz (1.313 ns)
 
 FDIV4 is timed at each corner's own highest VCO/4 with 10% margin. The VCO runs faster at the
-fast corner, so that corner has the shorter period. The highest VCO frequencies are the band
-bench's code 0 at 1.3 V on the extracted core: 1.539 GHz at ss_hot and 2.769 GHz at ff_hot, in
-the CI run of this revision.
-The clk domain is declared asynchronous to FDIV4 and to the generated clock on the toggle flop.
+fast corner, so that corner has the shorter period. The SDC holds the highest VCO frequency of
+each corner (the band bench's code 0 at 1.3 V) and works out the FDIV4 period from it, so you
+change only those two figures, and the run named beside them, when the band moves. Today they
+are 1.539 GHz at ss_hot and 2.769 GHz at ff_hot, from the extracted core of the previous
+revision. They must be taken again from the band bench once the core with the ring sink has run.
+
+The Gray count is the only signal that crosses from the FDIV4 domain into clk. Its bits carry
+no setup or hold check against clk, but they must reach the synchroniser within one VCO/8
+period of each other, or a sample can be more than one count off. The crossing is therefore
+bounded by a max-delay of one VCO/8 period at the fast corner (2.63 ns), with clock latency
+ignored, at both timing corners. Every other path between the domains is false. The timer
+reports the crossing in its own path group (``path delay``), and the script fails when a setup
+report lacks it.
+
 A minimum pulse width miss counts as negative setup slack. The script prints
 ``cal_flow.setup_slack_ns``, ``cal_flow.hold_slack_ns`` and ``cal_flow.route_violations``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup (ns)
+     - Gray crossing (ns)
+     - Hold (ns)
+     - Pulse width (ns)
+   * - slow
+     - 0.851
+     - 1.177
+     - 0.618
+     - 0.642
+   * - fast
+     - 0.819
+     - 2.190
+     - 0.126
+     - 0.533
+
+These figures come from one run of ``cal_flow`` with the FDIV4 periods above, which routed with no
+violations.
 
 The flow repairs both corners in one session with the fast corner's FDIV4 period, so its own
 log shows setup misses at the slow corner that the per-corner timing does not. Both corners
 share the flow's one parasitic extraction, and the fast Liberty is characterised at 1.95 V,
-below the 1.98 V of the fast analog corners. The Gray count's crossing is covered by the
-asynchronous clock groups alone, with no bound on the skew between its bits.
+below the 1.98 V of the fast analog corners.

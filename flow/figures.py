@@ -11,6 +11,8 @@ PULSE_ROW = re.compile(r"^\s*\S+ \((?:high|low)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET
 PULSE_HEADER = re.compile(r"^\s*Pin\s+Width\s+Width\s+Slack\s*$")
 DRC_ENTRY = re.compile(r"^violation type: ")
 DRC_TOTAL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
+# The timer's group for paths under set_max_delay, which bounds the Gray count's crossing
+CROSSING_GROUP = "path delay"
 
 
 class FlowError(Exception):
@@ -40,7 +42,7 @@ def read_paths(text, path_type):
     blocks = re.split(r"^(?=Startpoint: )", text, flags=re.MULTILINE)
     paths = []
     for block in blocks[1:]:
-        group = re.search(r"^Path Group: (\S+)\s*$", block, re.MULTILINE)
+        group = re.search(r"^Path Group: (\S.*?)\s*$", block, re.MULTILINE)
         kind = re.search(r"^Path Type: (\S+)\s*$", block, re.MULTILINE)
         slacks = [SLACK_LINE.match(line) for line in block.splitlines()]
         slacks = [match for match in slacks if match]
@@ -116,7 +118,7 @@ def corner_figures(folder, corner, clocks):
     """Setup, hold and pulse-width slack at one corner."""
     folder = Path(folder)
     check_constraints(read_text(folder / f"check_{corner}.rpt"))
-    setup = worst_slack(read_text(folder / f"setup_{corner}.rpt"), "max", clocks)
+    setup = worst_slack(read_text(folder / f"setup_{corner}.rpt"), "max", [*clocks, CROSSING_GROUP])
     hold = worst_slack(read_text(folder / f"hold_{corner}.rpt"), "min", clocks)
     pulse = pulse_width_slack(read_text(folder / f"pulse_{corner}.rpt"))
     return setup, hold, pulse

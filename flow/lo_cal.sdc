@@ -9,17 +9,20 @@ if {[info exists cal_corner]} {
   error "lo_cal.sdc: set cal_corner or LO_CAL_CORNER to slow or fast"
 }
 
-# FDIV4 is timed at the corner's highest VCO/4 plus at least 10%. The highest
-# VCO, at code 0 and 1.3 V, was typed in from the band bench's figures
-# (extracted core, CI run of this revision on 2026-12-20). It is 1.539 GHz at
-# ss_hot, above the 1.471 GHz of ss_cold, and 2.769 GHz at ff_hot, above the
-# 2.761 GHz of ff_cold. The ring runs about 1.8 times as fast at the fast
-# corner, so each corner is timed at its own highest rate.
-switch -- $corner {
-  slow    { set fdiv4_ghz 0.424 }
-  fast    { set fdiv4_ghz 0.762 }
-  default { error "lo_cal.sdc: unknown corner $corner" }
+# Highest VCO in GHz at code 0 and 1.3 V, from the band bench's figures
+# The values below are the previous revision's (extracted core, CI run of
+# 2026-12-20): ss_hot at 1.539 GHz, above the 1.471 GHz of ss_cold, and ff_hot
+# at 2.769 GHz, above the 2.761 GHz of ff_cold. Replace them, and the run named
+# here, with the band bench's f0_hi of the sink-biased core at the same corners.
+set vco_top_ghz(slow) 1.539
+set vco_top_ghz(fast) 2.769
+
+# FDIV4 is timed at the corner's highest VCO/4 plus 10%. The ring runs about 1.8
+# times as fast at the fast corner, so each corner is timed at its own rate.
+if {![info exists vco_top_ghz($corner)]} {
+  error "lo_cal.sdc: unknown corner $corner"
 }
+set fdiv4_ghz [expr {1.1 * $vco_top_ghz($corner) / 4.0}]
 
 # Clocks
 create_clock -name clk -period 31.25 [get_ports clk]
@@ -33,9 +36,17 @@ if {[llength $toggle_q] != 1} {
 }
 create_generated_clock -name fdiv8 -source [get_ports fdiv4] -divide_by 2 $toggle_q
 
-# The Gray count reaches clk only through two-flop synchronisers, so the
-# domains are asynchronous.
-set_clock_groups -asynchronous -group {clk} -group {fdiv4 fdiv8}
+# Domain crossings
+# The Gray count reaches clk only through two-flop synchronisers, so its bits
+# need no setup or hold against clk. They must still arrive within one VCO/8
+# period of each other, or a sample can be more than one count off, so the
+# crossing is bounded by a max-delay of one VCO/8 period at the fast corner,
+# with clock latency ignored, at both corners. Nothing else crosses.
+set vco8_fast_ns [expr {8.0 / (1.1 * $vco_top_ghz(fast))}]
+set_max_delay $vco8_fast_ns -ignore_clock_latency -from [get_clocks fdiv8] -to [get_clocks clk]
+set_false_path -hold -from [get_clocks fdiv8] -to [get_clocks clk]
+set_false_path -from [get_clocks clk] -to [get_clocks {fdiv4 fdiv8}]
+set_false_path -from [get_clocks fdiv4] -to [get_clocks clk]
 
 # Derate
 set_timing_derate -late 1.05

@@ -56,7 +56,23 @@ def test_hold_slack_of_both_reports():
 
 def test_every_group_is_read():
     groups = [group for group, _ in figures.read_paths(case("setup_slow"), "max")]
-    assert groups == ["asynchronous", "clk", "fdiv4", "fdiv8"]
+    assert groups == ["asynchronous", "path delay", "clk", "fdiv4", "fdiv8"]
+
+
+def test_gray_crossing_slack_is_read():
+    print("max-delay path of the Gray count into clk")
+    paths = dict(figures.read_paths(case("setup_fast"), "max"))
+    assert paths["path delay"] == pytest.approx(2.1900, abs=1e-6)
+
+
+def test_setup_without_the_gray_crossing_fails(tmp_path):
+    print("slow setup report with its max-delay path taken out")
+    folder = timing_folder(tmp_path)
+    blocks = case("setup_slow").split("Startpoint: ")
+    kept = blocks[:1] + [block for block in blocks[1:] if "Path Group: path delay" not in block]
+    (folder / "setup_slow.rpt").write_text("Startpoint: ".join(kept))
+    with pytest.raises(FlowError):
+        read_folder(folder)
 
 
 def test_worst_path_wins_in_both_orders():
