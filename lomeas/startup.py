@@ -8,11 +8,15 @@ from . import MeasureError
 from .waves import crossings, read_wrdata
 
 
-def settle_time(time, signal, tolerance):
-    """First time after which signal stays within tolerance of its final value (last 10% of the record)."""
+def settle_time(time, signal, tolerance, band=None):
+    """First time after which signal stays within tolerance of its final value (last 10% of the record).
+
+    band, in volts, replaces the relative tolerance where given.
+    """
     tail = signal[time >= time[0] + 0.9 * (time[-1] - time[0])]
     final = float(np.mean(tail))
-    outside = np.nonzero(np.abs(signal - final) > tolerance * max(abs(final), 1e-3))[0]
+    limit = band if band is not None else tolerance * max(abs(final), 1e-3)
+    outside = np.nonzero(np.abs(signal - final) > limit)[0]
     if len(outside) and outside[-1] >= len(signal) - len(tail):
         raise MeasureError("the signal has not settled by the end of the record")
     return float(time[outside[-1] + 1]) if len(outside) else float(time[0])
@@ -38,6 +42,8 @@ def clock_start(time, clock, vdd, swing=0.9, period_tolerance=0.02):
 
 
 SIGNALS = ("en", "vbn", "vs", "ck", "supply", "p1", "n1")
+# The ring foot sits near 0.1 V at ss_cold, so it settles within a band in volts
+VS_BAND = 0.02
 # Enable-low figures are read over this time before the enable edge
 IDLE_WINDOW = (50e-9, 1e-9)
 
@@ -67,7 +73,7 @@ def figures(path, vdd):
         "idle_low_ua": idle_ua,
         "p1_n1_v": hold_v,
         "t_vbn_ns": (settle_time(time, waves["vbn"], 0.01) - t_en) * 1e9,
-        "t_vs_ns": (settle_time(time, waves["vs"], 0.05) - t_en) * 1e9,
+        "t_vs_ns": (settle_time(time, waves["vs"], 0, band=VS_BAND) - t_en) * 1e9,
         "t_start_ns": (clock_start(time, waves["ck"], vdd) - t_en) * 1e9,
     }
 

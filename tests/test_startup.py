@@ -112,3 +112,12 @@ def test_record_without_the_supply_column_fails(tmp_path):
     time, waves = start_record()
     np.savetxt(tmp_path / "s.txt", np.column_stack([x for name in ("en", "vbn", "vs", "ck") for x in (time, waves[name])]))
     assert startup.main(["1.8", str(tmp_path / "s.txt")]) == 1
+
+
+def test_settle_band_in_volts_for_a_low_node():
+    time = np.linspace(0, 10e-9, 1001)
+    foot = 0.1 + 0.05 * np.exp(-time / 1e-9)
+    relative = startup.settle_time(time, foot, 0.05)
+    banded = startup.settle_time(time, foot, 0, band=0.02)
+    assert banded == pytest.approx(1e-9 * np.log(0.05 / 0.02), abs=0.05e-9)
+    assert relative > banded
