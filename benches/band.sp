@@ -5,18 +5,27 @@ Band plan of the ring VCO
 .include "../cells/lo_div2.spice"
 .include "band_lines.inc"
 
-.param code=0
+* Time of the first code and of each code after it
+* The first code waits for the start-up, which is slowest at the low supply. A code holds its
+* settling time and two and a half periods of code 15, the slowest band.
+.param vt=0.9
+.param tfirst={vdd < 1.7 ? 19n : 14n}
+.param tcode={vdd < 1.7 ? 4.2n : (vdd < 1.9 ? 3.4n : 2.8n)}
+.param tsettle=1n
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
+.csparam tfirst={tfirst}
+.csparam tcode={tcode}
+.csparam tsettle={tsettle}
 vdd vdd 0 {vdd}
 
-* Enable kick and band lines through standard cells
+* Enable kick, then one code more every tcode through standard cells
 ven ena 0 pulse(0 {vdd} 0.2n 100p 100p 1u 2u)
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code}
+xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_staircase t0={tfirst} tcode={tcode}
 
-* Fine tune through 10 kOhm of poly, stepped 0.5, 0.9, 1.3 V
-vtune vts 0 pwl(0 0.5 10n 0.5 10.1n 0.9 15n 0.9 15.1n 1.3)
+* Fine tune held through 10 kOhm of poly
+vtune vts 0 {vt}
 xrin vts vtune 0 sky130_fd_pr__res_high_po w=0.69 l=21
 
 * V2I, core, buffer, and the divider as the buffer's load
@@ -35,58 +44,57 @@ eprobe dprobe 0 vs 0 1
 xprobe dprobe vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .save v(ck) v(vs) i(vring) @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-.tran 5p 20.5n 0 10p
+.tran 5p {tfirst + 16 * tcode} 0 10p
 
 .control
 set noaskquit
-* Sweep every code, each from its own enable kick
-* The internal step limit follows the period: 10 ps at code 0, a thirtieth of the shortest
-* period, and a twentieth of a percent more a code. KVCO is a difference of two frequencies, and
-* a flat 20 ps limit had moved it by 5%.
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code=$code
+* Run each fine-tune point from its own enable kick, stepping the codes while the ring runs
+* A tune step settles through the V2I in several nanoseconds, a band step in about one, so the
+* tune is held for a whole run and only the code moves.
+foreach vt 0.5 0.9 1.3
+  alterparam vt=$vt
   reset
-  let step = 10e-12 * (1 + 0.045 * $code)
-  tran 5p 20.5n 0 $&step
-  let ta = -1
-  let tb = -1
-  let tc = -1
-  let td = -1
-  let te = -1
-  let tf = -1
-  meas tran ta when v(ck)=vhalf rise=1 td=6n
-  meas tran tb when v(ck)=vhalf rise=4 td=6n
-  meas tran tc when v(ck)=vhalf rise=1 td=12n
-  meas tran td when v(ck)=vhalf rise=4 td=12n
-  meas tran te when v(ck)=vhalf rise=1 td=17n
-  meas tran tf when v(ck)=vhalf rise=4 td=17n
-  echo "point $code 0.5 $&ta $&tb 10e-9"
-  echo "point $code 0.9 $&tc $&td 15e-9"
-  echo "point $code 1.3 $&te $&tf 20.5e-9"
+  run
 
-  * Ring current and rail at mid tune
-  let iring = -1
-  let vfoot = -1
-  meas tran iring avg i(vring) from=12n to=15n
-  meas tran vfoot avg v(vs) from=12n to=15n
-  if vfoot > 0
-    let vrail = vsupply - vfoot
-    echo "rail $code 0.9 $&iring $&vrail"
-  end
+  * Take two periods of CK in each code after it has settled
+  * The count starts at the first crossing of either edge, and the fifth crossing after it
+  * closes two whole periods, so a code needs only half a period to find its first edge.
+  let code = 0
+  while code < 16
+    let tfrom = tfirst + code * tcode + tsettle
+    let tend = tfirst + (code + 1) * tcode
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(ck)=vhalf cross=1 td=$&tfrom
+    meas tran tb when v(ck)=vhalf cross=5 td=$&tfrom
+    echo "point $&code $vt $&ta $&tb $&tend"
 
-  * Sink headroom at the top of the fine tune
-  if $code = 0
-    let iring = -1
-    let vfoot = -1
-    let vdsat = -1
-    meas tran iring avg i(vring) from=17n to=20.5n
-    meas tran vfoot avg v(vs) from=17n to=20.5n
-    meas tran vdsat avg @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=17n to=20.5n
-    if vfoot > 0
-      let vrail = vsupply - vfoot
-      echo "rail $code 1.3 $&iring $&vrail"
-      echo "sink $code 1.3 $&vfoot $&vdsat"
+    * Ring current and rail of codes 0 and 15 at mid tune, and of code 0 at the top
+    let railpoint = 0
+    if $vt = 0.9 and (code = 0 or code = 15)
+      let railpoint = 1
     end
+    if $vt = 1.3 and code = 0
+      let railpoint = 1
+    end
+    if railpoint = 1
+      let iring = -1
+      let vfoot = -1
+      meas tran iring avg i(vring) from=$&tfrom to=$&tend
+      meas tran vfoot avg v(vs) from=$&tfrom to=$&tend
+      if vfoot > 0
+        let vrail = vsupply - vfoot
+        echo "rail $&code $vt $&iring $&vrail"
+      end
+
+      * Sink headroom at the top of the fine tune
+      if $vt = 1.3
+        let vdsat = -1
+        meas tran vdsat avg @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat] from=$&tfrom to=$&tend
+        echo "sink $&code $vt $&vfoot $&vdsat"
+      end
+    end
+    let code = code + 1
   end
   destroy all
 end

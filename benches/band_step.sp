@@ -9,10 +9,11 @@ Band change while running
 .csparam vhalf={vdd/2}
 vdd vdd 0 {vdd}
 
-* Enable kick, band lines stepped at 8 ns through standard cells
+* Enable kick, band lines stepped at 19 ns through standard cells
+* The step waits for the bias, which settles 9 to 17 ns after EN.
 ven ena 0 pulse(0 {vdd} 0.2n 100p 100p 1u 2u)
 xben ena 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code_a} next={code_b} tstep=8n
+xlines vdd band0 band1 band2 band3 band4 band5 band6 band7 band8 band9 band10 band11 band12 band13 band14 band_lines code={code_a} next={code_b} tstep=19n
 
 * Fine tune at mid range through 10 kOhm of poly
 vtune vts 0 0.9
@@ -26,7 +27,7 @@ xdiv ck ckb i ib q qb vdd 0 lo_div2
 * Hold the internal step to 10 ps. Against the default 5 ps the step error moved by 0.001% and
 * the run took half the time.
 .save v(ck)
-.tran 5p 17n 0 10p
+.tran 5p 28n 0 10p
 
 .control
 set noaskquit
@@ -37,8 +38,8 @@ reset
 run
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ck)=vhalf rise=1 td=12n
-meas tran t2 when v(ck)=vhalf rise=4 td=12n
+meas tran t1 when v(ck)=vhalf rise=1 td=23n
+meas tran t2 when v(ck)=vhalf rise=4 td=23n
 let f_run = 3 / (t2 - t1) / 1e9
 set f_88 = "$&f_run"
 destroy all
@@ -49,8 +50,8 @@ reset
 run
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ck)=vhalf rise=1 td=12n
-meas tran t2 when v(ck)=vhalf rise=4 td=12n
+meas tran t1 when v(ck)=vhalf rise=1 td=23n
+meas tran t2 when v(ck)=vhalf rise=4 td=23n
 let f_run = 3 / (t2 - t1) / 1e9
 set f_78 = "$&f_run"
 destroy all
@@ -61,8 +62,8 @@ reset
 run
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ck)=vhalf rise=1 td=12n
-meas tran t2 when v(ck)=vhalf rise=4 td=12n
+meas tran t1 when v(ck)=vhalf rise=1 td=23n
+meas tran t2 when v(ck)=vhalf rise=4 td=23n
 let f_run = 3 / (t2 - t1) / 1e9
 set f_77 = "$&f_run"
 destroy all
@@ -73,8 +74,8 @@ reset
 run
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(ck)=vhalf rise=1 td=12n
-meas tran t2 when v(ck)=vhalf rise=4 td=12n
+meas tran t1 when v(ck)=vhalf rise=1 td=23n
+meas tran t2 when v(ck)=vhalf rise=4 td=23n
 let f_run = 3 / (t2 - t1) / 1e9
 set f_87 = "$&f_run"
 destroy all

@@ -35,11 +35,12 @@ xff fdiv4 0 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 .save v(xlo.ck) i(vdd)
 * Hold the internal step to 10 ps. Against the default 5 ps the power moved by 0.06% and the run
 * took half the time.
-.tran 5p 14n 0 10p
+.tran 5p 22n 0 10p
 
 .control
 set noaskquit
 * Find the highest code that reaches 1.9 GHz at 0.9 V
+* The bias settles 9 to 12 ns after EN at tt, so every window opens at 16 ns.
 * Results are kept in shell variables, because each run starts a plot of its own.
 set low = 0
 set high = 15
@@ -53,8 +54,8 @@ while $high > $low
   run
   let t1 = -1
   let t2 = -1
-  meas tran t1 when v(xlo.ck)=vhalf rise=1 td=8n
-  meas tran t2 when v(xlo.ck)=vhalf rise=6 td=8n
+  meas tran t1 when v(xlo.ck)=vhalf rise=1 td=16n
+  meas tran t2 when v(xlo.ck)=vhalf rise=6 td=16n
   let f_mid = 5 / (t2 - t1)
   echo "search code $mid f $&f_mid"
   if f_mid >= 1.9e9
@@ -74,8 +75,8 @@ reset
 run
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(xlo.ck)=vhalf rise=1 td=8n
-meas tran t2 when v(xlo.ck)=vhalf rise=6 td=8n
+meas tran t1 when v(xlo.ck)=vhalf rise=1 td=16n
+meas tran t2 when v(xlo.ck)=vhalf rise=6 td=16n
 let f_half = 5 / (t2 - t1)
 let f_top = $f_low
 if f_top = 0
@@ -96,12 +97,12 @@ destroy all
 * Average supply current at the trimmed point
 alterparam vt = $v_trim
 reset
-tran 5p 20n
+tran 5p 26n 0 10p
 let t1 = -1
 let t2 = -1
-meas tran t1 when v(xlo.ck)=vhalf rise=1 td=10n
-meas tran t2 when v(xlo.ck)=vhalf rise=11 td=10n
-meas tran i_avg avg i(vdd) from=10n to=20n
+meas tran t1 when v(xlo.ck)=vhalf rise=1 td=16n
+meas tran t2 when v(xlo.ck)=vhalf rise=11 td=16n
+meas tran i_avg avg i(vdd) from=16n to=26n
 let f_vco_ghz = 10 / (t2 - t1) / 1e9
 let p_mw = -1000 * i_avg * vdd_value
 let trim_code = $low

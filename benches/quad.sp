@@ -7,7 +7,7 @@ Quadrature at 900 MHz
 .include "../cells/lo_top.spice"
 .include "band_lines.inc"
 
-.param code=6
+.param code=5
 vdd vdd 0 {vdd}
 
 * Enable, mode and band lines through standard cells
@@ -32,9 +32,9 @@ xff fdiv4 0 0 0 vdd vdd ffq sky130_fd_sc_hd__dfxtp_1
 
 .save v(lo_ip) v(lo_in) v(lo_qp) v(lo_qn) v(xlo.ck) 
 * Hold the internal step to 10 ps. Against the default 5 ps it moved the I/Q error of two
-* samples by 0.002 degrees and cut the run sixfold. Eleven I periods after 15 ns moved it by
-* 0.004 degrees against twenty-two and halved the run again.
-.tran 5p 28n 0 10p
+* samples by 0.002 degrees and cut the run sixfold. Eleven I periods moved it by 0.004 degrees
+* against twenty-two and halved the run again. They open at 19 ns, after the bias has settled.
+.tran 5p 32n 0 10p
 
 .control
 set noaskquit

@@ -8,6 +8,10 @@ export VERILOG_FILES = $(LO_CAL_RTL)
 export SDC_FILE = $(LO_CAL_SDC)
 export SYNTH_HDL_FRONTEND = slang
 
+# Keep Yosys's own adder mapping. ABC turns the VCO/8 counter's incrementer
+# into a ripple of half adders, 0.18 ns too slow at the slow corner's FDIV4.
+export SYNTH_ARGS = -noabc
+
 # Floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55

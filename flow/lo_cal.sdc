@@ -9,15 +9,15 @@ if {[info exists cal_corner]} {
   error "lo_cal.sdc: set cal_corner or LO_CAL_CORNER to slow or fast"
 }
 
-# Highest VCO in GHz at code 0 and 1.3 V, from the band bench's figures
-# The values below are the previous revision's (extracted core, CI run of
-# 2026-12-20): ss_hot at 1.539 GHz, above the 1.471 GHz of ss_cold, and ff_hot
-# at 2.769 GHz, above the 2.761 GHz of ff_cold. Replace them, and the run named
-# here, with the band bench's f0_hi of the sink-biased core at the same corners.
-set vco_top_ghz(slow) 1.539
-set vco_top_ghz(fast) 2.769
+# Highest VCO in GHz at code 0 and 1.3 V, from the band bench's f0_hi_ghz
+# The values were typed in from runs of the band bench on the extracted core
+# of this revision (signoff sim signoff/ringlo.toml band, one corner a run):
+# ss_hot at 1.975 GHz, above the 1.936 GHz of ss_cold, and ff_hot at 2.941 GHz,
+# above the 2.939 GHz of ff_cold.
+set vco_top_ghz(slow) 1.975
+set vco_top_ghz(fast) 2.941
 
-# FDIV4 is timed at the corner's highest VCO/4 plus 10%. The ring runs about 1.8
+# FDIV4 is timed at the corner's highest VCO/4 plus 10%. The ring runs about 1.5
 # times as fast at the fast corner, so each corner is timed at its own rate.
 if {![info exists vco_top_ghz($corner)]} {
   error "lo_cal.sdc: unknown corner $corner"

@@ -1,6 +1,7 @@
 """Unit mismatch of the band bank, thermometer against 4-bit binary."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -21,6 +22,14 @@ SWITCH_OVERDRIVE_V = 1.3
 SWITCH_OMEGA_RC = 2 * np.pi * 2e9 * (820 / 2) * 5.4e-15
 
 
+def unit_size(schematic):
+    """Width and length in um of the unit MIM (xcp of lo_core_unit) in the core's schematic."""
+    match = re.search(r"^xcp\s.*?\bw=([\d.]+)\s+l=([\d.]+)", schematic.read_text(), re.M)
+    if not match:
+        raise ModelError(f"{schematic} has no unit MIM xcp")
+    return float(match[1]), float(match[2])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", type=Path, help="a tt band table of the model; made from block runs when left out")
@@ -33,7 +42,8 @@ def main(argv=None):
             print("unit_mismatch: block runs at tt for the band table", flush=True)
             text = corner_table("tt", ROOT / "build" / "unit_mismatch", netlist())
         table = np.array(read_table(text))
-        mim = mismatch.mim_sigma()
+        width, length = unit_size(ROOT / "cells" / "lo_core.spice")
+        mim = mismatch.mim_sigma(width, length)
         vth = mismatch.switch_vth_sigma()
         switch = mismatch.switch_cap_sigma(vth, SWITCH_OVERDRIVE_V, SWITCH_OMEGA_RC)
         result = mismatch.study(table, draws=args.draws, seed=SEED, mim=mim, switch=switch)
@@ -41,7 +51,7 @@ def main(argv=None):
         print(f"error: unit_mismatch: {error}", file=sys.stderr)
         return 1
 
-    print(f"MIM 1.5 x 1.5 um: sigma {100 * mim:.3f}% (sw_mm_cmim {mismatch.MIM_SIGMA_UM})")
+    print(f"MIM {width:g} x {length:g} um: sigma {100 * mim:.3f}% (sw_mm_cmim {mismatch.MIM_SIGMA_UM})")
     print(f"switch 1 x 0.15 um: Vth sigma {1e3 * vth:.1f} mV (sw_mm_vth0_sky130_fd_pr__nfet_01v8 "
           f"{mismatch.NFET_SIGMA_VUM}), unit sigma {100 * switch:.5f}%")
     print(f"{args.draws} draws, seed {SEED}, band table at tt from the model")
