@@ -9,7 +9,7 @@ from . import MeasureError
 
 TUNE_POINTS = (0.5, 0.9, 1.3)
 CODES = 16
-PERIODS = 3
+PERIODS = 2
 CENTRE_GHZ = 1.80
 
 _POINT = re.compile(r"^point\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")

@@ -14,7 +14,7 @@ def plan(top=2.6, ratio=1.04, span=0.08):
 RAILS = ((0, 0.9, 1.9e-3, 1.40), (15, 0.9, 1.8e-3, 1.38), (0, 1.3, 2.1e-3, 1.44))
 
 
-def log_text(freq, periods=3, rails=RAILS, sink=(0.25, 0.12)):
+def log_text(freq, periods=band.PERIODS, rails=RAILS, sink=(0.25, 0.12)):
     lines = [f"rail {code} {tune} {current:.6g} {rail:.6g}" for code, tune, current, rail in rails]
     if sink:
         lines.append(f"sink 0 1.3 {sink[0]:.6g} {sink[1]:.6g}")
@@ -32,7 +32,7 @@ def test_points_round_trip_to_frequency():
 
 def test_factor_of_two_in_periods_is_seen():
     freq = plan()
-    assert not np.allclose(band.read_points(log_text(freq, periods=6)), freq, rtol=0.2)
+    assert not np.allclose(band.read_points(log_text(freq, periods=2 * band.PERIODS)), freq, rtol=0.2)
 
 
 def test_coverage_of_a_known_plan():
