@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each failure met while the first cut was built, with its cause and the fix. Figures come from
-scratch runs of the schematic at the corner named.
+Each failure met in design work, with its cause and the fix. Figures come from scratch runs at the
+corner named, of the schematic unless a note names the extracted core.
 
 Capacitor unit plate shorted to its own switch gate
 ---------------------------------------------------
@@ -237,3 +237,347 @@ is 40 to 73 MHz/V (42 to 71 before), and at ff_hot 131 to 179 MHz/V (46 to 63 be
 ``kvco_min`` now misses only at the ss corners. The start-up at ss_cold takes 6.94 ns against
 6.75 ns. These figures come from scratch runs of the band and start-up testbenches of this
 revision at those corners, before its CI run.
+
+Hold on P1 alone leaves stage 1 balanced
+----------------------------------------
+
+The first hold for the sink pulled P1 to VDD with a pfet while EN was low. With the sink off,
+VS floated to 1.53 V at tt, the N loop was held by nothing, and N1 sat at 1.80 V with P1, so
+P1 - N1 was 0 at the end of EN low. A second hold on N broke the N loop, but at ff_hot N1 still
+sat 0.2 V above the floating VS, because the off pfets' leakage beat the ring nfets, whose
+threshold the body effect raises by some 0.3 V with VS near VDD: P1 - N1 was 0.05 V. N1 is now
+tied to VS by a pfet while held, which conducts whatever VS is. P1 - N1 is 0.19 V at ff_hot,
+0.25 V at tt and 0.36 V at ss_cold (schematic with lo_v2i, 100 ns of EN low).
+
+Narrower ring devices did not raise the band ratio
+--------------------------------------------------
+
+With the latch cut to 0.42/0.84 um and the buffer copies on stages 1 and 2 removed, B at
+ff_hot was 1.44 to 1.46 (1.38 with the copies), against 1.88 at ss_cold. Narrowing the ring
+inverters from 8/16 um to 6/12 um or 5/10 um left B at ff_hot at 1.43 to 1.47. The ratio is
+held down at the fast corners by the MIM unit, which the capacitor corner moves from 6.8 fF
+(high) to 4.3 fF (low) for the 1.5 um unit, because the width offset of the kit's model weighs
+most on a small square. A 1.8 um unit gave B = 1.73 at ff_hot and 2.33 at ss_cold (schematic
+with the wire estimates, stand-in bias, 1.9 to 2.3 mA and 1.2 to 1.4 mA).
+
+Plate pull-ups that were fully on made the off unit look half on
+----------------------------------------------------------------
+
+At 1 GHz and tt an off 1.8 um unit showed 4.0 fF against 7.6 fF on (an AC run of one unit, 1 fF
+of wire on each switch node), half the on unit where a quarter was wanted. The 0.42/0.5 um
+pull-up, gated by the band line, is fully on in an off unit and ties the plate to VDD through a
+few kOhm, far below the plate's own reactance. A longer pull-up made it worse (5.0 fF at
+L = 8 um), as its channel then adds gate capacitance. A pull-up biased as a weak current source
+(0.6 uA from a shared bias line) gave 1.8 fF, but needed a bias line to all 90 plates. Each plate
+now has a diode-connected pfet in series with a pfet gated by the band line, which costs 2 to 3%
+at code 0 against the biased pull-up and needs no line.
+
+Band ratio too high once the off units shrank
+---------------------------------------------
+
+With the weak pull-ups, the 1.8 um unit gave B = 1.90 at ff_hot and 2.47 at ss_cold, and r0 at
+ss_cold rose to 1.097, which would need a fine span of 10.2% at the slow corners. A 1.6 um unit
+gives B = 1.69 at ff_hot and 2.16 at ss_cold, with r0 = 1.077 (schematic with the wire
+estimates, stand-in bias).
+
+First redraw of the lean core far over the node budget
+------------------------------------------------------
+
+The first drawing of the lean core (the earlier floorplan with the new stage sizes, the sink in
+place of the pfet source, one two-finger pfet per plate for the diode pull-up and its switch,
+and separate switch and pull-down devices) passed LVS with 22 to 31 fF of wiring on each ring
+node (the coupling to the node's own unit plates left out, partner coupling counted twice) and
+3.8 to 4.1 fF on each switch node, against 8 and 1.0 fF. The extracted ring ran 1.29 GHz at
+ss_cold and 1.25 mA (schematic 1.95 GHz), and B at ff_hot was 1.43. Each switch node coupled
+about 0.7 fF to VDD, 0.9 fF to VSS, 0.8 fF to its own band line and 0.5 fF to the neighbouring
+rows' plates. Merging the switch and both pull-downs into one three-finger nfet, tying sources
+to the guard rings in local interconnect instead of metal 1 under the plate lines, and lifting
+the band line's gate bar away from the plate lines brought the switch nodes to 3.4 fF.
+
+Lean core too slow once drawn
+-----------------------------
+
+With the lean sizes (7/14 um ring, 1.65 um units), the drawing at its best carried 20 to 28 fF
+of wiring on each ring node and 3.4 fF on each switch node. Extracted, it ran 1.58 GHz at ss_cold
+and 1.53 mA, 1.75 GHz at 1.78 mA with VS at 0.08 V, and B at ff_hot was 1.46, so neither the slow
+top with the sink saturated nor the band ratio row could be met. Narrowing the ring had traded
+device load against wiring that stayed. The ring was widened to 10/20 um, which gives more
+current at the same VDD - VS, and the unit to 2.0 um, which raises B because the off unit is held
+near its switch node's own capacitance. Extracted, 1.93 GHz at 2.37 mA at ss_cold (VS 0.11 V)
+and B = 1.60 at ff_hot. The unit went to 2.1 um for margin on B.
+
+Series pull-up fingers with their gate contacts side by side
+------------------------------------------------------------
+
+The two-finger pfet that holds a plate's diode and its band-line switch was generated with both
+gate contacts on top, as the other devices are. With the gates kept apart (one is the plate,
+one the band line), the two contact heads sat closer than the poly and local interconnect
+spacing (poly.2, li.3: 90 places each). The pair is now generated with alternating contacts,
+the diode's at the bottom and the switch's at the top, and the B side's pair is placed mirrored
+so that its switch contact also faces the gate bar.
+
+Band lines at the metal 3 pitch
+-------------------------------
+
+Packing the 15 band lines at 0.6 um let the via pads of one line come within 0.26 um of the
+next (m3.2, m4.2 on the lines under the banks). The lines are back at 0.7 um, and the row is
+widened to keep them 1.34 um clear of the caps.
+
+Hold drops moved far along the ring-net tracks
+----------------------------------------------
+
+The first rule that kept each hold's drop clear of every riser of the enable row pushed the N1
+drop 10 um along its track and raised P1 and N1 by 4 to 6 fF, most of it beside the NOR's
+internal nets and the other ring nets' tracks. Only the risers of the ring-net tracks below a
+drop's own track can meet it, and the drop may not half overlap its own riser's via, so the
+search now avoids just those: the hold drops add 1 to 2 fF.
+
+Flat bias: current set by the threshold difference alone
+--------------------------------------------------------
+
+The first flat bias copied the reference current of an nfet_01v8 against nfet_01v8_lvt cell
+(about 0.13 V over res_high_po) straight into the replica. The ring current at 0.9 V then ran
+from 1.18 mA (ss_hot) to 1.64 mA (ff_cold), a spread of 1.48 to 1.54, because the threshold
+difference itself is 8 to 13% larger at ff than at ss and adds to the resistor corner. The
+current is now set by a flat voltage, the Vgs of an lvt diode in strong inversion plus the
+reference current times a resistor, divided by a resistor through an amplifier. The spread is
+1.35 against 1.29 for the resistor alone.
+
+Threshold-referenced cell with two stable states
+------------------------------------------------
+
+A second self-biased cell, I R = Vgs(I), was tried as the falling part of the flat voltage. With
+the gate of the sensing nfet on the resistor and a pfet mirror, its loop gain is above one at
+the wanted point, so the DC solution sat at the other state (gate near 1.5 V, pfet line at
+0.03 V) at every corner. The falling part now comes from a diode at a current of the first
+cell, which needs no loop of its own.
+
+Fold gate on VS latched the sink off
+------------------------------------
+
+The pfet fold into VBN first had its gate on VS, to hold the summing node above 1.0 V. With the
+sink off, VS floats near VDD, the fold turns off and VBN stays at 0: the DC solution at tt gave
+VBN = 0 and VS = 1.39 V. The fold gate is now on the pg line, so the summing node sits a fixed
+step below VDD and the fixed source keeps its drain voltage over the supply.
+
+Break resistor in the replica's gate
+------------------------------------
+
+A 0.7 kOhm loop-break resistor between VBN and the replica's gate put its thermal noise straight
+on the sink: 71 pA/rtHz at 1 MHz of 218 pA in total at tt. The break is now between the fold's
+drain and VBN, inside the loop, and 50 Ohm.
+
+Start-up kick overshoot
+-----------------------
+
+A 1 um kick on the reference's pfet line pulled it to 0.27 V at tt. The amplifier followed the
+overshoot, the sink drew 3.4 mA, VS fell to 0.09 V and the sink current settled 22 ns after EN.
+The kick is now 0.42 um and ends when node a reaches about 0.4 V. A second small device lifts
+node a, which otherwise dipped 0.2 V below VSS as the pfet line fell and cost 4 ns at ss_cold.
+
+Amplifier offset against supply
+-------------------------------
+
+With the amplifier's nfet mirror at L = 0.5 um, its offset moved by 8 mV over 1.62 to 1.98 V
+because the output follows VDD and the mirror's input does not. The ring current changed by
+3.6 to 3.9% at tt. A 0.15 um pfet pair had offsets from -41 to +22 mV over the corners. The pair
+and mirror are now at L = 1 um, and a 92 kOhm resistor from VDD into node x takes back a current
+in proportion to VDD. The change at tt is now 0.13%, and 0.31% at most elsewhere.
+
+Amplifier phase margin
+----------------------
+
+With the pass pfet undegenerated the amplifier's loop crossed at 173 MHz with 37 degrees of
+margin, because the mirror pole of the pfet pair's load sits near 200 MHz. A 650 Ohm source
+resistor on the pass pfet halves its gain, and every copy on the same line gets a resistor in
+inverse proportion to its current. Margin now 57 to 61 degrees at every corner.
+
+Idle current from the new paths
+-------------------------------
+
+The supply-compensation resistor drew 18 uA with EN low, and a pull-down on the tuning tail drew
+31 uA through the VTUNE-side device. Both now have a pfet switch from VDD, and the idle current
+is 1 nA at tt and 0.18 uA at ff_hot.
+
+Second operating point with VS collapsed
+----------------------------------------
+
+In the signoff setup (ngbehavior=hsa) the DC sweep at ss_cold jumped at VTUNE = 1.2 V to VBN =
+1.14 V, VS = 4 mV and the sink current at the stand-in ring's limit. With VS near 0 the replica's
+drain followed it into triode, the loop raised VBN, and the sink held VS down. A floor now holds
+the cascode's gate a Vgs above a replica of the level shift's Vgs, so that the replica's drain
+cannot fall below about 30 mV. The sweep is smooth at every corner, and the floor draws under 2%
+of the level shift's current at ss_cold's lowest VS.
+
+Tuning tail left high while disabled
+------------------------------------
+
+The pair's common source floated near 1.5 V with EN low and took 10 ns to fall at enable, while
+the pair passed no current and the replica carried the whole fixed current. It is now held at
+VSS while disabled.
+
+Tuning curve not monotonic at 0.4 V
+-----------------------------------
+
+With 8 kOhm of degeneration the pair was fully steered below 0.45 V, and the VTUNE-side device's
+drain leakage into the shared well made the sink current fall by 16 nA from 0.40 to 0.41 V at tt.
+The degeneration is now 11 kOhm, and the smallest slope from 0.4 to 1.4 V is 2 uA/V (ss_cold).
+
+Amplifier mirror noise
+----------------------
+
+At tt the sink current's noise at 1 MHz was 303 pA/rtHz at 1.37 mA, of which the amplifier's
+nfet_01v8 mirror gave 201 and 141 pA, mostly flicker. Larger or longer mirror devices lowered it
+by less than 10% and pulled the mirror pole, and the amplifier's margin, down to 45 degrees;
+smaller ones raised it to 449 pA. The mirror is now nfet_01v8_lvt of the same size, and the
+total is 214 pA/rtHz with the margin unchanged.
+
+Tuning path too noisy for the phase-noise row
+---------------------------------------------
+
+The first flat bias gave the sink current 214 pA/rtHz of noise at 1 MHz at tt (1.37 mA), about
+-83 dBc/Hz at the divide-by-2 output in the model's estimate against the -86 of the row. Most of it
+was thermal noise of the amplifier that holds x at vlo, of the vlo divider, of the reference and
+of the 16-finger replica, each a current of tens of microamps in weak inversion. Raising single
+parts did not fit the start-up time or the headroom at ss_cold: a wider amplifier and larger copies
+on pg cut the noise to 77 pA/mA but slewed pg for 15 ns, vlo at 0.6 V left the pfet pair's tail
+at 2 mV of Vds at ss_cold, and a larger replica alone pulled the copy's floor out of its range, so
+VS latched at 0 V with VBN at 1.4 V. The block is now scaled as a whole by four, so every node
+voltage and time constant inside it stays, and the noise falls by half: 80 pA/mA at tt and 95 at
+ss_hot (stand-in ring, scratch runs). The faster rise of VBN made it overshoot to 0.76 V at
+ss_hot and pulled VS down to 40 mV. A 2.3 pF MIM on VBN slows its first rise, and start-up on the
+schematic core is 12 to 19.9 ns (bench ``startup``, scratch runs at five corners).
+
+Sink grid from a foot of 0 V
+----------------------------
+
+The first sink run of the model held the ring foot VS from 0 to 0.9 V. At VS = 0 the sink has
+no drain voltage and carries no current (1e-30 A in the log), so the reader refused the grid as
+having a current that is not positive, and the run stopped (tt, schematic core, provisional
+V2I). The grid now starts at 0.05 V, where the sink is in deep triode but conducts (0.97 mA at
+0.9 V of tune), and the search for the operating current keeps the foot inside the grid.
+
+Band curve straight in code between codes 0 and 15
+--------------------------------------------------
+
+With the ring held at two voltages at codes 0 and 15 only, and the charge per period taken
+straight in code between them, the model ran 2.0% high at code 7 and 2.0% low at code 0 against
+the whole core at tt (schematic core with the provisional V2I: 1.913 against 1.875 GHz, and
+2.556 against 2.608 GHz). An AC run of the core's node at codes 0, 3, 7, 11 and 15 showed the
+node capacitance straight in code (3.34 to 3.37 fF a code), so the bend is in the large-signal
+charge per period, which grows by 27 fF-equivalent a code over codes 0 to 7 and by 22 over codes
+7 to 15 in the transistors. The stage ring now runs once more at code 7 at one of its two
+voltages, and the charge and V(I) are bent through that run. The model then read 2.576, 1.868
+and 1.485 GHz against 2.608, 1.875 and 1.485 GHz, a worst error of 1.2% at code 0.
+
+Ring current read from the first cycles
+---------------------------------------
+
+The stage ring's window opened at the third rise after its initial condition. Read from the
+10th to the 16th rise instead, the ring drew 2.0% less current at code 0 (1.645 against 1.678 mA
+at 1.339 V, tt, schematic) and its delay was 0.45% longer, so the charge per period read about
+1.6% high from the early window. Reading that late cost seven times the CPU time of the run, so
+the window now spans the fifth to the ninth rise, with the run stopped at 11 periods.
+
+Gray-count crossing unread by the flow's figures
+------------------------------------------------
+
+Once the Gray count's crossing was bounded by a max-delay in place of the asynchronous clock
+groups, OpenROAD reported it in a path group named ``path delay``. The figure script read a
+group name as one word and stopped with "the path has no single group, type and slack", so
+``cal_flow`` gave no figures although every check was met. The script now reads a group name
+of several words and requires the crossing's group in every setup report.
+
+One stage as every stage, after the buffer copies went
+------------------------------------------------------
+
+The model measured the drawn core's node capacitance at P and N only and gave that load to all
+three stages of its stage ring, which held while stages 1 and 2 carried copies of the buffer's
+input. Once the lean core dropped those copies, stages 1 and 2 were lighter than stage 3 by the
+buffer's 6.1 fF, and the model ran slow by 4.6% at code 0, 2.8% at code 7 and 1.8% at code 15
+(tt, an earlier schematic core, provisional V2I: 3.230 against 3.388 GHz at code 0). The AC run
+now drives each stage's output pair in the core through its flattened name (``xcore.p1``), and
+each stage of the stage ring gets its own lumped load.
+
+Stage ring pins that the model did not wire
+-------------------------------------------
+
+The lean core gave its stage two hold-gate pins and its unit a pull-up bias pin (VPU), and the
+model, which wired the cells by pin name, stopped with "has pins hp, hn that the model does not
+know". In the first AC run after the fix the core's nodes P1 and P2 read 2.3 to 3.0 fF lighter
+than the stage ring's (tt, schematic), because the sink was off in the AC run, so the core's
+VPU floated up and its pull-ups' gates followed the plates, while the stage ring held VPU at its
+running level. Each pin the stage ring does not wire now takes the net it has in ``lo_core``,
+nets inside the core are held at their levels from an operating point (VPU 1.045 V, HOLDB 1.8
+V at tt), and the AC run holds the core's own nets at the same levels. Stages 1 and 2 then read
+within 0.04 fF of the stage ring.
+
+Sink grid with the whole core attached
+--------------------------------------
+
+With the flat-bias V2I the sink's DC sweep took 112 s of the model's 236 s at tt (schematic),
+because the V2I needed gmin stepping at every point, even for 1 mV steps, and each stepping
+solved the whole core. A finer or coarser sweep, more Newton iterations (itl2 = 400 cost 96 s
+for 45 points) and holding the ring's outputs did not help. The sweep now drives the core's sink
+alone, taken out of the netlist as the devices between VBN and VSSR, on a grid of 9 feet by 9
+tunes (3.7 s).
+
+Core window at 8 ns with the flat-bias V2I
+------------------------------------------
+
+The model bench read the whole core from 8 ns after its enable kick, which suited the old bias.
+With an earlier flat-bias V2I the ring current was still rising there, and the bench stopped on
+its own settling check (code 0 moved 10.3% between its two windows at tt, schematic). The window
+now opens nine expected periods before the end of the 17 ns run, so that the bias has as long as
+the run allows, at no extra CPU time. That V2I still moved code 15 by 2.6% between 10 and 17 ns.
+Run out to 35 ns, the same core settled at 2.857, 1.759 and 1.221 GHz at codes 0, 7 and 15,
+against the model's 2.858, 1.781 and 1.240 GHz (worst 1.6%), at the model's own current (1.368
+against 1.367 mA), so the model holds once the bias has settled and the V2I's start-up is what
+is left.
+
+Stage ring placed from one probe by a cube law
+----------------------------------------------
+
+The model placed its two held ring voltages from one probe at VDD - 0.3 V, taking the ring's
+current as the cube of its voltage. With an earlier lean core the ring drew 3.15 mA at 1.5 V at
+tt, the cube law put the two voltages at 1.124 and 1.168 V (0.96 and 1.16 mA), and the operating
+current of 1.37 mA lay beyond both, so the model stopped with "no current balances sink and ring"
+at 1.3 V of tune. A power of V fitted through two probes (1.4 and 1.6 V) still put the voltage
+40 mV low (1.171 against about 1.21 V), because the ring's current falls faster than any one
+power of V near the two thresholds. The probes now run at code 0 at VDD - 0.4 and VDD - 0.2 V and
+the ring is taken as (V - V0)^1.5 through them, which put the voltage at 1.196 to 1.226 V over
+the fine tune.
+
+Stage ring started from all nodes at 0
+--------------------------------------
+
+The stage ring's runs started with ``uic`` from the three stages' initial condition, every other
+node at 0. At ff_cold (schematic, an earlier cells) the code-15 run stalled at 21 fs on "timestep
+too small" at the body of a unit's pull-up pfet, and spent over six CPU-minutes before it gave
+up, and at the slow corners the lower probe (VDD - 0.4 V, below the ring's running voltage at
+ss_cold) ran too short for its window. The runs now start from an operating point with the
+stage nodes set apart, which took 6.6 s for the same run, and the probe runs again three times
+as long when its lower run misses its window. Starting from the operating point also put the
+off units' plates at their DC level from the first cycle, and moved the model's code 0 at tt
+from 2.395 to 2.450 GHz against 2.416 GHz for the settled core.
+
+Planted buffer fault after the buffer copies went
+-------------------------------------------------
+
+The planted fault ``model_buffer_bias`` (the buffer's self-bias resistors at a tenth of their
+length) used to be caught because the model spread the faulty buffer's load over all three
+stages. Once each stage got its own load, the model follows the extra capacitance on the third
+stage and misses only the loss through the 3 kOhm. On the schematic the model
+then stood 0.7%, 4.8% and 4.2% high at codes 0, 7 and 15 at tt against the core settled in a 37
+ns run, which fails ``model_agreement``, but only 1.7% off at ff_cold, which passes it. The fault
+is still caught at tt, with 1.8 points to spare.
+
+Sink current read at the sink's source pin
+------------------------------------------
+
+The sink run read the current at VSSR. The an earlier V2I returns part of the sink's current into
+VS through its copy of VS (xmx), 113 uA of 1.624 mA at ff_cold, so the ring carries less than the
+sink. The model then took 1.624 mA for the ring and ran 3.8, 4.9 and 5.7% fast at codes 0, 7 and
+15 (ff_cold, schematic), where the same model with an earlier cut of the V2I had agreed within 0.5%. The
+sink run and the tuning-path noise are now read in the source that holds VS, which stands where
+the ring does.
