@@ -111,23 +111,26 @@ flow's extracted parasitics. Both corners carry a 5% derate (0.95 early, 1.05 la
    * - slow
      - sky130_fd_sc_hd__ss_100C_1v60
      - 32 MHz
-     - 0.423 GHz (2.363 ns)
+     - 0.543 GHz (1.842 ns)
    * - fast
      - sky130_fd_sc_hd__ff_n40C_1v95
      - 32 MHz
-     - 0.761 GHz (1.313 ns)
+     - 0.809 GHz (1.237 ns)
 
 FDIV4 is timed at each corner's own highest VCO/4 with 10% margin. The VCO runs faster at the
 fast corner, so that corner has the shorter period. The SDC holds the highest VCO frequency of
 each corner (the band bench's code 0 at 1.3 V) and works out the FDIV4 period from it, so you
-change only those two figures, and the run named beside them, when the band moves. Today they
-are 1.539 GHz at ss_hot and 2.769 GHz at ff_hot, from the extracted core of the previous
-revision. They must be taken again from the band bench once the core with the ring sink has run.
+change only those two figures, and the run named beside them, when the band moves. They are
+1.975 GHz at ss_hot and 2.941 GHz at ff_hot, from runs of the band bench on the extracted core of
+this revision. The ring on its sink with the flat bias spreads less over the corners than the
+previous revision's, so the slow corner's FDIV4 rose from 0.423 to 0.543 GHz. The counter's
+12-bit incrementer then missed setup by 0.18 ns at the slow corner once ABC had mapped it to a
+ripple of half adders, so the flow keeps Yosys's own adder mapping (``SYNTH_ARGS = -noabc``).
 
 The Gray count is the only signal that crosses from the FDIV4 domain into clk. Its bits carry
 no setup or hold check against clk, but they must reach the synchroniser within one VCO/8
 period of each other, or a sample can be more than one count off. The crossing is therefore
-bounded by a max-delay of one VCO/8 period at the fast corner (2.63 ns), with clock latency
+bounded by a max-delay of one VCO/8 period at the fast corner (2.47 ns), with clock latency
 ignored, at both timing corners. Every other path between the domains is false. The timer
 reports the crossing in its own path group (``path delay``), and the script fails when a setup
 report lacks it.
@@ -144,17 +147,18 @@ A minimum pulse width miss counts as negative setup slack. The script prints
      - Hold (ns)
      - Pulse width (ns)
    * - slow
-     - 0.851
-     - 1.177
-     - 0.618
-     - 0.642
+     - 0.204
+     - 1.221
+     - 0.680
+     - 0.380
    * - fast
-     - 0.819
-     - 2.190
-     - 0.126
-     - 0.533
+     - 0.694
+     - 2.103
+     - 0.209
+     - 0.493
 
-These figures come from one run of ``cal_flow`` with the FDIV4 periods above, which routed with no
+These figures come from one run of ``cal_flow`` with the FDIV4 periods above (``signoff sim
+signoff/ringlo.toml cal_flow``, the same flow as the sign-off run's), which routed with no
 violations.
 
 The flow repairs both corners in one session with the fast corner's FDIV4 period, so its own

@@ -7,27 +7,39 @@ on SKY130 from nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po
 one supply of 1.62 to 1.98 V at -40 to 85 C. Every figure below comes from ngspice 45 and names
 its run. The core is drawn, and its figures come from its extracted layout, with the other blocks
 as schematics. The phase-noise figures and the band tables of the calibration testbench come
-from the model (see the model's own document, ``doc/model.rst``).
+from the model (see the model's own document, ``doc/model.rst``). Every row of the specification
+is met at every corner in the sign-off run of this revision. The two stretch rows are not met:
+the I/Q error reaches 1.80 degrees in the worst of eight mismatch samples against 1 degree, and
+the phase-noise estimate is -88.4 dBc/Hz at tt against -90.
 
 Operation
 ---------
 
 The ring is a current-starved three-stage pseudo-differential ring. Each stage is two inverters
-on the ring rail VR with a cross-coupled inverter latch between its outputs, which holds P and N
-apart. A pfet current source feeds VR from VDD, and its gate VBP comes from the voltage-to-current
-converter, so VTUNE sets the ring current and with it the frequency within a band. The source
-has its own supply pin VDDR on ``lo_core``, which ``lo_top`` ties to VDD, so that a bench can read
-the ring current.
+with a cross-coupled inverter latch between its outputs, which holds P and N apart. The pfets sit
+on VDD and the nfets' sources on the ring foot VS, and an nfet_01v8_lvt sink of 128 fingers pulls
+VS down to VSS. The voltage-to-current converter drives the sink's gate VBN, so VTUNE sets the ring
+current and with it the frequency within a band. The sink's source has its own pin VSSR on
+``lo_core``, which ``lo_top`` ties to VSS, so that a bench can read the ring current.
+
+The converter makes a fixed current that follows the resistor corner and little else: a flat
+voltage of about 0.9 V, built from an lvt Vgs and a threshold-difference current, is held across
+res_high_po by an amplifier. VTUNE steers a fixed share of that current through a degenerated
+lvt pair, so that the fine span is set by ratios. A replica of 16 sink fingers carries an eighth
+of the ring current, and its drain follows VS through a level shift, so that the sink copies the
+replica at the same drain voltage from about 0.1 V (ss_cold) to 0.8 V (ff_hot).
 
 Each stage carries 15 equal capacitor units between its P and N outputs. A unit is a MIM from P,
 an nfet switch and a MIM to N. BAND[n] turns on unit n of all three stages, and code n sets
 BAND[n-1:0], so every code adds exactly one unit to each stage. Frequency therefore falls with
 code whatever the mismatch of the units, and a step never jumps by more than one unit, where a
-binary bank would change half its capacitance at the 0111 to 1000 transition. The switch nodes
-are pulled to VSS while a unit is on and to VDD while it is off, so a code changed while the ring
-runs takes effect at once.
+binary bank would change half its capacitance at the 0111 to 1000 transition. The plates are
+pulled to VSS while a unit is on. While it is off, each plate rests a threshold below VDD through a
+diode-connected pfet, which conducts only at the trough of the plate's swing, so the off unit
+shows little more than its switch node. A code changed while the ring runs takes effect at once.
 
-A buffer turns the low-swing ring output into complementary CMOS clocks CK and CKB. The first
+A buffer turns the ring output, which swings between VS and VDD, into complementary CMOS clocks CK
+and CKB. The first
 divider runs on CK and CKB and gives I2 and Q2 at half the VCO rate. The second runs on I2 and
 gives I4 and Q4 at a quarter. In each divider the master gives I and the slave Q, so Q lags I by
 90 degrees. MODE selects the pair that drives the outputs, and FDIV4 always carries I4.
@@ -35,12 +47,13 @@ gives I4 and Q4 at a quarter. In each divider the master gives I and the slave Q
 Enable
 ~~~~~~
 
-With EN low the V2I legs are off, VBP is at VDD, the ring rail is pulled to VSS and stage 1 is
-held with P low. The buffer's self-biased inverters are cut off at both ends, with CK parked low
-and CKB high so that the dividers hold, and only leakage flows (bench ``idle``).
-When EN rises, VBP falls, VR rises, and the hold on stage 1 is released by the rail itself once
-VR passes about 0.6 V. The ring therefore always starts from the same state. The start-up bench measures the time from EN to a full-swing, steady
-buffer output.
+With EN low the converter is off and holds VBN at VSS, so the ring has no foot. No device connects
+a ring node to VSS: the hold pulls P1 and N toward VDD and ties N1 to the floating VS, so stage 1
+rests with P1 above N1. The buffer's self-biased inverters are cut off at both ends, with CK parked
+low and CKB high so that the dividers hold, and only leakage flows (bench ``idle``). When EN rises,
+VBN rises, VS falls, and the hold on stage 1 is released once VS has fallen below about 1 V, so the
+ring always starts from the same state. The start-up bench holds EN low for 100 ns first and
+measures the time from EN to a full-swing, steady buffer output.
 
 Band selection and calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -74,7 +87,10 @@ Ports
      - 1.62 to 1.98 V, one domain
    * - EN
      - input
-     - 1 runs the macro, 0 leaves leakage only
+     - 1 runs the macro, 0 leaves leakage only. EN drives every enable header and footer of the
+       buffer and the V2I, and takes the charge of 77 to 84 fF on its rising edge (81 fF at tt, bench
+       ``en_load`` run with ``signoff sim signoff/ringlo.toml en_load`` on this revision, extracted
+       core)
    * - VTUNE
      - analog input
      - Fine tune from the loop filter, 0.4 to 1.4 V, specified at 0.5, 0.9 and 1.3 V. Held at
@@ -108,18 +124,20 @@ Blocks
      - Content
    * - lo_v2i
      - ``cells/lo_v2i.spice``
-     - lvt tuning leg degenerated by 13 kOhm, lvt fixed leg biased from two lvt diodes, both into
-       node X. A 31 um pfet mirror input holds X, driven from X through a 24 um nfet follower,
-       and sets VBP. The follower's load is a sink biased from the fixed leg's reference, beside
-       a 4.2 kOhm resistor for the first nanoseconds after enable, so that its Vgs and with it
-       the mirror's headroom stay steady over the corners. A 0.24 pF MIM on X is the dominant
-       pole of that loop
+     - Threshold-difference reference (nfet_01v8 against eight lvt units, 80 uA), flat voltage
+       from an lvt Vgs and the reference current over res_high_po, divided to 0.3 V. A pfet-pair
+       amplifier holds that across 1.05 kOhm, and pfet copies of the current feed the summing
+       node d. A degenerated lvt pair steers 12% of the ring current with VTUNE. A 16-finger
+       replica of the sink behind a cascode, whose gate follows VS through a level shift, takes
+       the rest, and a pfet fold drives VBN. Every current is twice what the bias needs, the
+       reference and the amplifier four times, for the noise at 1 MHz. About 1.3 mA at tt
    * - lo_core
      - ``cells/lo_core.spice``
-     - 250 um by 0.5 um pfet source (7.8 times the mirror input) on its own supply pin VDDR,
-       with a 1.9 pF MIM on VR. Three stages of 8 um lvt nfet and 16 um pfet inverters with
-       1/2 um latches. 45 units of two 1.5 um MIMs and a 1 um switch. Copies of the buffer's
-       input on stages 1 and 2. Drawn (see below)
+     - nfet_01v8_lvt sink of 128 fingers of 5 um by 0.25 um on its own source pin VSSR, with a
+       1.9 pF MIM on VS. Three stages of 10 um lvt nfet and 20 um pfet inverters with 0.7/1.4 um
+       latches. 45 units of two 2.1 um MIMs, one three-finger nfet for the switch and its
+       pull-downs, and a diode pull-up with its band-line switch on each plate. Hold on stage 1
+       released by NOR(ENB, VS). Drawn (see below)
    * - lo_buffer
      - ``cells/lo_buffer.spice``
      - 40 fF MIM coupling into self-biased 2.4/5.2 um inverters with enable header and footer, a
@@ -183,22 +201,22 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - Status
    * - coverage_low
      - ≤ 1.7 GHz
-     - 1.433
-     - no value
-     - no value
-     - no value
-     - no value
+     - 1.184
+     - 0.8567
+     - 0.8966
+     - 1.602
+     - 1.644
      -
-     - not measured
+     - met (extracted core)
    * - coverage_high
      - ≥ 1.9 GHz
-     - 2.096
-     - no value
-     - no value
-     - no value
-     - no value
+     - 2.37
+     - 1.936
+     - 1.975
+     - 2.939
+     - 2.945
      -
-     - not measured
+     - met (extracted core)
    * - monotonic
      - ≥ 0 MHz
      -
@@ -206,7 +224,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 21.95 (8 samples)
+     - 34.84 (8 samples)
      - met (extracted core)
    * - overlap
      - ≥ 15 %
@@ -215,24 +233,24 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 56.07 (8 samples)
+     - 23.34 (8 samples)
      - met (extracted core)
    * - kvco_min
      - ≥ 60 MHz/V
-     - 106.6
-     - 40.11
-     - 44.39
-     - 186.7
-     - 131.2
+     - 128.6
+     - 105.1
+     - 96.53
+     - 170.9
+     - 154
      -
-     - missed (extracted core)
+     - met (extracted core)
    * - kvco_max
      - ≤ 360 MHz/V
-     - 161.4
-     - 73.37
-     - 91.01
-     - 270.6
-     - 178.9
+     - 217.1
+     - 203.6
+     - 191.7
+     - 291.4
+     - 248.6
      -
      - met (extracted core)
    * - iq_error
@@ -242,7 +260,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 0.9641 (8 samples)
+     - 1.801 (8 samples)
      - met (extracted core)
    * - iq_error_stretch (stretch)
      - ≤ 1 deg
@@ -251,11 +269,11 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 0.9641 (8 samples)
-     - met (extracted core) (stretch)
+     - 1.801 (8 samples)
+     - missed (extracted core) (stretch)
    * - function_typical
      - ≥ 5
-     - 9
+     - 10
      -
      -
      -
@@ -264,25 +282,25 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (extracted core)
    * - function
      - ≥ 5
+     - 10
+     - 8
      - 9
-     - 7
-     - 6
-     - 13
+     - 14
      - 13
      -
      - met (extracted core)
    * - startup
      - ≤ 20 ns
-     - 4.789
-     - 6.944
-     - 6.44
-     - 3.852
-     - 3.675
+     - 11.48
+     - 15.38
+     - 14.41
+     - 13.2
+     - 11.58
      -
      - met (extracted core)
    * - power
      - ≤ 12.6 mW
-     - 10.66
+     - 11.26
      -
      -
      -
@@ -291,38 +309,38 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (extracted core)
    * - v2i_stability
      - ≥ 45 deg
-     - 64.49
-     - 66.9
-     - 72.57
-     - 57.58
-     - 100.3
+     - 88.9
+     - 95.1
+     - 86.71
+     - 91.95
+     - 87.65
      -
      - met (schematic)
    * - phase_noise
      - ≤ -86 dBc/Hz
-     - -100.2
-     - -104.1
-     - -103.5
-     - -97
-     - -95.98
+     - -88.4
+     - -90.39
+     - -89.03
+     - -87.92
+     - -86.82
      -
      - met (model, on the extracted core)
    * - phase_noise_stretch (stretch)
      - ≤ -90 dBc/Hz
-     - -100.2
+     - -88.4
      -
      -
      -
      -
      -
-     - met (model, on the extracted core) (stretch)
+     - missed (model, on the extracted core) (stretch)
    * - model_agreement
      - ≤ 3 %
-     - 1.775
-     - 1.498
-     - 1.419
-     - 0.674
-     - 1.575
+     - 1.598
+     - 0.275
+     - 1.396
+     - 0.71
+     - 1.152
      -
      - met (model, on the extracted core)
    * - cal_bench
@@ -345,7 +363,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (RTL)
    * - cal_setup_slack
      - ≥ 0 ns
-     - 0.8108
+     - 0.2041
      -
      -
      -
@@ -354,7 +372,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (routed logic)
    * - cal_hold_slack
      - ≥ 0 ns
-     - 0.1482
+     - 0.2091
      -
      -
      -
@@ -372,56 +390,92 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (routed logic)
    * - band_step
      - ≤ 1 %
-     - 0.0005828
-     - 0.001739
-     - 0.001685
-     - 0.002181
-     - 0.002568
+     - 0.08067
+     - 0.1206
+     - 0.1209
+     - 0.03528
+     - 0.2326
      -
      - met (extracted core)
    * - idle_current
      - ≤ 10 uA
-     - 0.01973
-     - 0.0004994
-     - 0.03771
-     - 0.006505
-     - 6.435
+     - 0.02166
+     - 0.0007077
+     - 0.04734
+     - 0.007053
+     - 6.821
      -
      - met (extracted core)
    * - v2i_node_x
      - ≥ 1 V
-     - 1.391
-     - 1.086
-     - 1.241
-     - 1.53
-     - 1.639
+     - 1.313
+     - 1.242
+     - 1.174
+     - 1.445
+     - 1.354
      -
      - met (schematic)
    * - v2i_tune_saturation
      - ≥ 0 mV
-     - 688.9
-     - 455.4
-     - 516.2
-     - 861.4
-     - 876.3
+     - 102.7
+     - 56.72
+     - 112.7
+     - 87.75
+     - 147.7
      -
      - met (schematic)
    * - v2i_fixed_saturation
      - ≥ 0 mV
-     - 656.4
-     - 392.8
-     - 536
-     - 776.9
-     - 862
+     - 262.2
+     - 189.7
+     - 213.3
+     - 324.5
+     - 365.5
      -
      - met (schematic)
    * - v2i_bandwidth
      - ≥ 20 MHz
-     - 652.3
-     - 552.3
-     - 457.5
-     - 968.4
-     - 654.3
+     - 144.1
+     - 78.59
+     - 114.4
+     - 168.8
+     - 172.1
+     -
+     - met (schematic)
+   * - v2i_amplifier_stability
+     - ≥ 45 deg
+     - 49.55
+     - 51.34
+     - 51.58
+     - 47.27
+     - 49.28
+     -
+     - met (schematic)
+   * - v2i_copy_margin
+     - ≥ 6 dB
+     - 15.26
+     - 8.115
+     - 13.84
+     - 15.34
+     - 16.97
+     -
+     - met (schematic)
+   * - v2i_copy_error
+     - ≤ 50 mV
+     - 12.57
+     - 2.823
+     - 11.45
+     - 12.15
+     - 24.57
+     -
+     - met (schematic)
+   * - v2i_supply
+     - ≤ 3 %
+     - 1.15
+     - 1.083
+     - 1.11
+     - 1.333
+     - 1.501
      -
      - met (schematic)
 
@@ -450,49 +504,68 @@ Drawn core
 
 ``lo_core`` is drawn by ``layout/lo_core.tcl`` from the PDK's Magic device generators, and
 ``make layout`` builds it. Each bank is two dense MIM columns, P plates in one and N plates in the
-other, with each unit's five transistors in a row between them, right under the stage that the
-bank loads. The 15 units of a bank sit in thermometer order about the bank's centre with equal
-wiring to each, inside a ring of dummy MIMs held at VDD. The three stages sit side by side in
-local metal, the buffer-input copies above them, and the current source and rail decoupling to
-the side.
+other, with each unit's switch and pull-ups in a row between them. The 15 units of a bank sit in
+thermometer order about the bank's centre with equal wiring to each, inside a ring of dummy MIMs
+held at VDD. The three stages sit side by side above their banks, the ring lines above the stages,
+with no line beside its own partner, and the enable and hold row above the lines. The sink and
+the VS decoupling stand to the right.
 
 .. figure:: lo_core_layout.png
 
    Drawn ``lo_core`` (made by ``doc/layout_png.py`` from the built layout).
 
 The drawn core passes zero DRC errors in the PDK's KLayout deck and Magic's full rules, and
-netgen matches it to the schematic (402 devices, 135 nets, 23 ports). It is 172 um by 140 um
-(24,000 um2). Extracted, each ring node carries about 33 fF of wiring, coupling included, and VR
-about 250 fF. About 13 fF a node comes from the MIM top contacts and the transistors' own contact
-strips and cannot be removed by routing. The core's schematic carries no wire estimates, because
-no bench simulates it.
+netgen matches it to the schematic (``signoff run signoff/lo_core.toml``). It covers 23,753 um2.
+Extracted, each ring node carries 23 to 31 fF of wiring (the coupling to its partner counted
+twice) and each switch node about 3.1 fF, against a budget of 8 fF and 1.0 fF, so the ring was
+widened to reach the slow top. The node table and its run are in the design review. The core's
+schematic carries no wire estimates, because every bench that holds the core simulates the
+extracted netlist.
 
-.. list-table:: Free-running frequency of the drawn core (extracted, bench ``core_free`` of ``signoff run signoff/lo_core.toml`` in the CI run of this revision)
+The core's own configuration holds one row, ``core_band_ratio``: f(code 0)/f(code 15) of 1.6 or
+more at every corner, from the bench ``core_free``, which biases the drawn core with ``lo_v2i`` at
+0.9 V and loads each output with a copy of the buffer's input. Its figures are in the table of the
+core's sign-off run below.
+
+.. list-table:: Drawn core at VTUNE 0.9 V (extracted, bench ``core_free`` of ``signoff run signoff/lo_core.toml`` in the CI run of this revision)
    :header-rows: 1
 
    * - Corner
      - Code 0 (GHz)
      - Code 15 (GHz)
+     - Band ratio
+     - Sink current at code 0 (mA)
+     - VS at code 0 (V)
    * - tt
-     - 1.545
-     - 1.144
+     - 2.268
+     - 1.230
+     - 1.843
+     - 2.74
+     - 0.348
    * - ss_cold
-     - 0.935
-     - 0.601
+     - 1.850
+     - 0.901
+     - 2.054
+     - 2.30
+     - 0.125
    * - ss_hot
-     - 1.158
-     - 0.795
+     - 1.887
+     - 0.935
+     - 2.018
+     - 2.33
+     - 0.189
    * - ff_cold
-     - 2.093
-     - 1.653
+     - 2.815
+     - 1.666
+     - 1.690
+     - 3.32
+     - 0.493
    * - ff_hot
-     - 2.345
-     - 1.840
-
-The bench biases VBP with a diode-connected pfet at a sixteenth of the source's width, so its
-figures show the drawn core's speed and not the band plan. The drawn wiring slows the core by
-about a third against a schematic without wiring, and the ring was made faster to win that back
-(see the design failures).
+     - 2.821
+     - 1.696
+     - 1.664
+     - 3.39
+     - 0.541
 
 Benches
 -------
@@ -505,24 +578,28 @@ Benches
      - Circuit and stimulus
      - Figures
    * - band
-     - V2I, core, buffer and one divider. Each of the 16 codes from its own enable kick, with
-       VTUNE stepped through 0.5, 0.9 and 1.3 V. Three periods of CK in each window
+     - V2I, core, buffer and one divider. Each fine-tune point (0.5, 0.9 and 1.3 V) from its own
+       enable kick, with the 16 codes stepped up while the ring runs. Two periods of CK in each
+       code
      - Coverage, smallest step and overlap, smallest and largest KVCO, and the spread figures
        ``f0_hi_ghz``, ``f15_lo_ghz``, ``span0_pct``, ``span15_pct``, ``r0`` and ``band_ratio``,
-       with the ring current and rail at codes 0 and 15
+       with the sink current and VDD - VS at codes 0 and 15, and the sink's Vds and Vdsat at
+       code 0 and 1.3 V
    * - band_step
      - As band, with codes 7 and 8 reached while the ring runs
      - Frequency error against a start at that code
    * - quad
-     - Whole chain at code 6 and 0.9 V (near 1.8 GHz at tt), divide-by-2, eight mismatch samples
+     - Whole chain at code 5 and 0.9 V (near 1.8 GHz at tt), divide-by-2, eight mismatch samples
      - I/Q phase error from the differential crossings after 15 ns
    * - chain
      - Whole chain at code 0 and 1.3 V, EN at 1 ns, MODE from 0 to 1 at 40 ns
      - Ordered I/Q cycles at the divided VCO rate in 26 to 40 ns and 56 to 76 ns, and in each
        window the VCO frequency, the output frequency and the I-to-Q lag (``make main``)
    * - startup
-     - V2I, core, buffer and one divider at codes 0 and 15, no initial conditions
-     - Settling of VBP and VR, and the start of a full-swing, steady CK
+     - V2I, core, buffer and one divider at codes 0 and 15, no initial conditions, 100 ns of EN
+       low before EN rises
+     - Supply current and P1 - N1 while EN is low, settling of VBN and VS, and the start of a
+       full-swing, steady CK
    * - power
      - Whole chain, divide-by-2. Binary search of the code at 0.9 V, then a fine-tune trim to
        1.9 GHz
@@ -530,10 +607,15 @@ Benches
    * - idle
      - Whole chain with EN held low
      - Supply current of the macro alone, from a transient
-   * - v2i_loop, v2i_dc, v2i_ac
-     - V2I with the ring's current source into a res_high_po stand-in for the ring
-     - Loop gain and phase margin (Tian's method), leg headroom and node X, the fixed leg's gate,
-       the mirror input's Vds margin and the fixed current at 0.9 V, tuning bandwidth
+   * - v2i_loop, v2i_dc, v2i_ac, v2i_servo
+     - V2I with the core's sink and VS decoupling, and a pfet diode and res_high_po standing in
+       for the ring
+     - Phase margin of the sink loop, of the amplifier loop and gain margin of the copy's loop
+       (Tian's method), headroom of every leg, node d, the copy's drain error, the ring current
+       over supply at tt, tuning bandwidth
+   * - en_load
+     - Whole chain, EN driven by a 100 ps edge straight from a source
+     - Charge of the EN pin over VDD, as a capacitance
    * - model
      - Block runs of the V2I, the drawn core and a ring of three loaded stages, ``.noise`` runs at
        operating points, and the whole core at codes 0, 7 and 15 at 0.9 V
@@ -554,27 +636,30 @@ Noise
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The phase
 noise of this clocked circuit is therefore an estimate from ``.noise`` at operating points,
 made by the model bench and printed as ``pn_1mhz_dbc``. It adds the current noise of the tuning
-path (both V2I legs, the mirror and level shift, and the ring source) at 1 MHz, turned into
-frequency noise by the model's df/dI, to the ring devices' noise at a stage's switching point
-through the impulse sensitivity function of Hajimiri and Lee, and takes 6 dB off for the
-divide-by-2. The method and its limits are in ``doc/model.rst``, and the figures at each corner
+path (the V2I's reference, amplifier, copies, tuning pair and replica, and the sink) at 1 MHz,
+turned into frequency noise by the model's df/dI, to the ring devices' noise at a stage's
+switching point through the impulse sensitivity function of Hajimiri and Lee, and takes 6 dB off
+for the divide-by-2. The tuning path carries almost all of it, mostly as thermal noise of the
+V2I, which is why the V2I runs at twice the current its bias needs. The method and its limits are in ``doc/model.rst``, and the figures at each corner
 are in the table above.
 
 Model
 -----
 
-The Python package ``lomodel`` gives the band curve f(n, v) = I(v) / (k (C0 + n Cu)) from block
-runs at each corner: I(v) from a DC run of the V2I into the drawn core, Cu from an AC run of the
-drawn core, and C0 and k from a ring of three loaded stages with its rail held. The model bench
+The Python package ``lomodel`` gives the band curve f(n, v) = I(v) / (k (C0 + n Cu) V(I)) from
+block runs at each corner: I(v) from a DC run of the V2I into the drawn core's sink with VS held,
+Cu from an AC run of the drawn core, and C0, k and the ring's voltage V(I) from a ring of three
+loaded stages held at two voltages, bent through a run at code 7. Taking V(I) from the runs makes
+the model's fine span about three quarters of the current step, as the transistors' is. The model bench
 compares it with the whole core at codes 0, 7 and 15 at 0.9 V (row ``model_agreement``) and
 prints the margins of the plan's tuning inequalities. It also writes the band tables that the
 calibration testbench drives FDIV4 from. Its document is ``doc/model.rst``.
 
 ``make unit-mismatch`` draws the kit's MIM and switch mismatch 10,000 times (seed 20240) for the
-15-unit thermometer bank and for a 4-bit binary bank of the same units, on the model's band
-table at tt. The kit gives a 1.5 um MIM a sigma of 0.285% (``sw_mm_cmim``) and the 1 um switch a
-threshold sigma of 20.4 mV, which moves a unit by only 0.002%. In the run of this revision
-(model):
+15-unit thermometer bank and for a 4-bit binary bank of the same units, on the model's band table
+at tt, made from block runs on the extracted core. The kit gives the 2.1 um MIM a sigma of 0.209%
+(``sw_mm_cmim``) and the 1 um switch a threshold sigma of 20.4 mV, which moves a unit by only
+0.002%. In the run of this revision (model):
 
 .. list-table::
    :header-rows: 1
@@ -585,17 +670,17 @@ threshold sigma of 20.4 mV, which moves a unit by only 0.002%. In the run of thi
      - Worst overlap (% of fine span)
    * - Thermometer
      - 0 of 150,000
-     - 27.47
-     - 47.92
+     - 37.70
+     - 31.94
    * - Binary
      - 0 of 150,000
-     - 27.47
-     - 47.92
+     - 37.69
+     - 31.94
 
 The worst step and overlap of both banks come from the nominal curve at codes 14 to 15, not
-from mismatch. The binary bank's 0111 to 1000 step has a sigma of 0.168 MHz against at most
-0.059 MHz for a thermometer step, and would reach zero at 3 sigma only with a unit sigma of
-8.6%, 74 times the kit's. With the kit's MIM matching, the binary bank would not break, and the
+from mismatch. The binary bank's 0111 to 1000 step has a sigma of 0.212 MHz against at most
+0.102 MHz for a thermometer step, and would reach zero at 3 sigma only with a unit sigma of
+8.6%, 101 times the kit's. With the kit's MIM matching, the binary bank would not break, and the
 thermometer bank keeps its margin for matching that is worse than the kit's models predict.
 
 Design review and failures

@@ -5,10 +5,15 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 specification and the plan. The table keeps each fault they showed, with its failing case, the
 fix and the test or run that now covers it. After the first cut was measured, the band plan
 was revised and reviewed a second time (cases 11 to 15). Four more cases came up in design work
-(cases 16 to 19). Figures in the last column come from the sign-off run of this revision
-(``signoff run signoff/ringlo.toml``, the CI run, at the corners tt, ss_cold, ss_hot, ff_cold and
-ff_hot), unless the row names another run. Benches that hold the core simulate the drawn core's
-extracted netlist with the other blocks as schematics, and the V2I benches are schematic.
+(cases 16 to 19). After the core was drawn, the plan was revised into a lean core on a sink with a
+flat bias and reviewed a third time (cases 20 to 23). The last column of cases 1 to 19 holds the
+figures recorded at the sign-off run of the previous revision, which had a pfet source on a ring
+rail and the first V2I. This revision replaced both, so those figures describe that revision, and
+the rows that cover each case are judged again in the results table of the datasheet. Cases 20 to
+23 hold figures of this revision, from its sign-off run (``signoff run signoff/ringlo.toml``, the
+CI run, at the corners tt, ss_cold, ss_hot, ff_cold and ff_hot) unless the row names another run.
+Benches that hold the core simulate the drawn core's extracted netlist with the other blocks as
+schematics, and the V2I benches are schematic.
 
 Faults in the plan
 ------------------
@@ -225,6 +230,166 @@ Cases from design work
      - ``v2i_stability`` met at every corner, 57.6 degrees (ff_cold) to 100.3 degrees (ff_hot).
        ``kvco_min`` at ff_hot rose from 46 to 131 MHz/V
 
+Third review: a lean core on a sink and a flat bias
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 24 20 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - 20
+     - A wiring budget alone leaves the sink no headroom at ss_cold: with 12 fF of wiring a node
+       and larger off units the ring needs 1.83 to 1.91 mA at 1.48 V, and the sink is left 0.08
+       to 0.14 V against a Vdsat of 0.126 V
+     - critical
+     - The slow top was closed on the schematic first, with 8 fF on each ring node and 1.0 fF on
+       each switch node as wire estimates: a lean core (7/14 um ring, 0.42/0.84 um latch, no
+       buffer copies) reached 1.95 GHz at ss_cold at 1.22 mA with the sink 0.16 V into
+       saturation. The drawing did not meet the budget (node table below), so the ring was
+       widened to 10/20 um and the V2I scaled to feed it about 2.8 mA at tt
+     - Bench ``band`` prints VDD - VS (``rail0_top_v``), the sink current (``i0_top_ma``) and the
+       sink's Vds and Vdsat (``sink_margin_mv``) at code 0 and 1.3 V at every corner
+     - Coverage met at every corner: the band holding 1.80 GHz spans 1.184 to 2.370 GHz at tt, 0.857
+       to 1.936 GHz at ss_cold, 0.897 to 1.975 GHz at ss_hot, 1.602 to 2.939 GHz at ff_cold, 1.644
+       to 2.945 GHz at ff_hot. KVCO stays within 97 to 291 MHz/V. At code 0 and 1.3 V the sink is
+       226 mV, 27 mV, 49 mV, 392 mV, 394 mV into saturation (tt, ss_cold, ss_hot, ff_cold, ff_hot),
+       with VDD - VS of 1.482 V, 1.519 V, 1.462 V, 1.515 V, 1.476 V at 2.94 mA, 2.46 mA, 2.50 mA,
+       3.55 mA, 3.63 mA. The 0.1 V aim is missed at ss_cold and ss_hot
+   * - 21
+     - A hold that pulls P1 to VSS powers the ring through stage 1 while EN is low
+     - major
+     - With EN low the V2I holds VBN at VSS, and the hold pulls P1 and N to VDD and ties N1 to
+       the floating VS, so no device connects a ring node to VSS. The hold is released by
+       NOR(ENB, VS), once the sink has pulled VS down
+     - Bench ``startup`` at every corner: 100 ns of EN low with no initial conditions, supply
+       current of the blocks while EN is low (``idle_low_ua``), P1 - N1 at its end
+       (``p1_n1_v``) and ``t_start_ns``; row ``idle_current``
+     - Supply current of the blocks with EN low 0.00945 uA, 0.00067 uA, 0.025 uA, 0.00304 uA, 2.7 uA
+       (tt, ss_cold, ss_hot, ff_cold, ff_hot), P1 - N1 at the end of it 0.28 V, 0.43 V, 0.30 V, 0.32
+       V, 0.17 V, start-up 11.5 ns, 15.4 ns, 14.4 ns, 13.2 ns, 11.6 ns. ``idle_current`` met, at
+       most 6.82 uA (ff_hot)
+   * - 22
+     - A fine span of 8.0% at the slow corners leaves a gap at 1.80 GHz, because r0 at
+       capacitors high is 1.077 to 1.082 when B at the fast corner is 1.75
+     - minor
+     - s of 8.7% or more at the slow corners. The tuning step is a fixed 12% of the fixed
+       current, steered by a degenerated lvt pair
+     - Bench ``band`` prints ``r0`` and ``span0_pct`` at every corner. The model's inequality
+       check is tested with s(slow) = 8.0% and B(fast) = 1.75
+       (``tests/test_model.py``, the slow-gap cases)
+     - r0 is 1.070 at ss_cold and 1.068 at ss_hot, and the fine span at code 0 is 7.61%, 9.19%,
+       8.42%, 8.61%, 7.24% (tt, ss_cold, ss_hot, ff_cold, ff_hot), so the slow gap closes with 1.74
+       and 1.11 points to spare. s(fast)/s(slow) at code 0 is 1.02. The model's check reports the
+       slow-gap row failed for s(slow) = 8.0% and B(fast) = 1.75, and met for 8.8%
+   * - 23
+     - The model's band curve makes the fine span equal to the current step, where the rail's
+       slope cuts it to about three quarters, so the model passes a slow-gap row that the
+       transistors miss
+     - minor
+     - The model takes f = I/(k C V(I)), with V(I) from the ring held at two voltages in the same
+       block runs, and bends the charge per period through a run at code 7
+     - The model bench prints ``span0_pct`` and ``span15_pct`` at every corner, beside the band
+       bench's figures of the same names
+     - Model against band bench, fine span: tt 8.42 against 7.61% at code 0 (+11%) and 8.65 against
+       8.69% at code 15 (-1%); ss_cold 9.44 against 9.19% at code 0 (+3%) and 9.81 against 9.82% at
+       code 15 (-0%); ss_hot 8.52 against 8.42% at code 0 (+1%) and 8.84 against 8.61% at code 15
+       (+3%); ff_cold 8.35 against 8.61% at code 0 (-3%) and 8.55 against 8.53% at code 15 (+0%);
+       ff_hot 7.25 against 7.24% at code 0 (+0%) and 7.44 against 7.49% at code 15 (-1%). They agree
+       within 10% except at code 0 at tt, where the band bench reads code 0 first after its enable
+       kick while the bias still settles (its code 0 at 0.9 V reads 0.45% above a run read at 24 ns,
+       scratch run at tt)
+
+CPU time of the sign-off run
+----------------------------
+
+The whole CI run of this revision on a clean clone (``bash .ci/run`` with an empty HOME, the
+machine's 8 cores under the run's own load) took 16,676 s of user and 112 s of system CPU time,
+278 CPU-minutes, and 46 minutes on the wall, against a budget of 160 CPU-minutes. ``signoff run
+signoff/lo_core.toml`` took 720 s of it and ``signoff run signoff/ringlo.toml`` 15,813 s, of which
+the three planted faults took 572 s on the wall. The band bench is most of it: 13 runs (five
+corners and eight samples), each three kicked runs of 67 to 86 ns on the extracted core, which
+took 492 to 785 CPU-seconds a run in scratch runs on a loaded machine. The budget is not met, and
+it stands in ``signoff/pending``.
+
+The band bench was cut where its figures allowed. Holding each fine-tune point for a whole run
+and stepping the codes while the ring runs replaced 16 kicked runs of 24.5 ns with three of 67 to
+86 ns, and two periods a code replaced three. A step limit that grew with the code (10 ps at code
+0, 0.045 more a code) saved 8% and moved KVCO at code 7 by 1.08%, and a flat 15 ps limit saved 30%
+and moved KVCO by up to 2.4% at code 14, against 1% allowed, so both were dropped. Start-up,
+band_step and power take the looser limits whose figures moved by 0.01 ns, 0.001% and 0.06%.
+
+Node capacitance of the drawn core
+----------------------------------
+
+``layout/node_caps.py`` reads the netlist that ``signoff extract signoff/lo_core.toml lo_core``
+writes (``build/extracted/lo_core.spice``) and sums each node's capacitance. The budget sum counts
+the coupling to the node's partner (P1 to N1) twice. The coupling to the node's own unit plates is
+listed apart, because it sits in parallel with the MIMs. Figures from the extraction of this
+revision's drawing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - To ground (fF)
+     - To partner (fF)
+     - To other nets (fF)
+     - To own plates (fF)
+     - Budget sum (fF)
+   * - P1
+     - 9.94
+     - 1.79
+     - 15.48
+     - 10.44
+     - 28.99
+   * - N1
+     - 8.81
+     - 1.79
+     - 17.09
+     - 10.44
+     - 29.47
+   * - P2
+     - 6.63
+     - 1.27
+     - 13.76
+     - 10.44
+     - 22.93
+   * - N2
+     - 10.08
+     - 1.27
+     - 12.70
+     - 10.44
+     - 25.32
+   * - P
+     - 10.69
+     - 2.19
+     - 16.07
+     - 10.44
+     - 31.14
+   * - N
+     - 10.17
+     - 2.19
+     - 16.90
+     - 10.44
+     - 31.45
+
+The 90 switch nodes carry 2.92 to 3.36 fF (mean 3.11 fF), not counting the 0.62 to 0.69 fF that
+each couples to its own ring node. The budget of the plan was 8 fF a ring node and 1.0 fF a switch
+node, and neither is met. Each stage output carries about 9 fF inside its own stage (the contact
+strips of the wide devices, 3.2 fF to VDD and 1.4 fF to VS), each bank bus about 3.7 fF, and the
+ring lines with their jogs 6 to 10 fF. Each switch node couples about 0.7 fF to VDD, 0.6 fF to VSS
+(0.45 fF of it the MIM's bottom plate) and 0.4 fF to its own band line. A compact unit cell with
+the switch under the plate and lighter guard rings would be needed to reach the budget. The ring
+was widened instead (10/20 um against the schematic study's 7/14 um), so the extracted core reaches
+1.95 GHz at ss_cold at 2.44 mA, with the sink 24 mV into saturation, where the schematic with the
+budget as wire loads needed 1.22 mA with 160 mV to spare.
+
 Spread breakdown
 ----------------
 
@@ -232,11 +397,84 @@ Spread breakdown
 buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
 The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
 script builds its model header itself from the kit's parameter files, with the sign-off's own
-simulator settings. The first table is this revision, the faster ring on the drawn core's
-extracted netlist with the V2I follower of case 19 (run of ``make spread`` on this revision,
+simulator settings. The first table is this revision, the ring on its sink with the flat bias (run of ``make spread``
+on this revision, extracted core, other blocks schematic). The bench reads each figure 17 to 22 ns
+after its enable edge.
+
+.. list-table:: One factor at a time, this revision (sink and flat bias, extracted core)
+   :header-rows: 1
+
+   * - Factor
+     - f(0, 1.3 V) GHz
+     - f(15, 0.5 V) GHz
+     - Sink current at code 0, mA
+     - VDD - VS at code 0, V
+   * - tt
+     - 2.372
+     - 1.185
+     - 2.926
+     - 1.480
+   * - ss devices
+     - 2.229
+     - 1.116
+     - 2.917
+     - 1.563
+   * - ff devices
+     - 2.546
+     - 1.269
+     - 2.938
+     - 1.395
+   * - res high
+     - 2.125
+     - 1.059
+     - 2.500
+     - 1.414
+   * - res low
+     - 2.699
+     - 1.358
+     - 3.562
+     - 1.572
+   * - cap high
+     - 2.330
+     - 1.051
+     - 2.926
+     - 1.480
+   * - cap low
+     - 2.420
+     - 1.333
+     - 2.926
+     - 1.480
+   * - 1.62 V
+     - 2.384
+     - 1.193
+     - 2.938
+     - 1.476
+   * - 1.98 V
+     - 2.376
+     - 1.183
+     - 2.941
+     - 1.487
+   * - -40 C
+     - 2.344
+     - 1.155
+     - 2.882
+     - 1.509
+   * - 85 C
+     - 2.373
+     - 1.201
+     - 2.939
+     - 1.457
+
+The resistor corner is now the largest term, as the flat bias intends: it moves the sink current
+by -15% and +22% and the top by -10% and +14%. The transistors move the top by -6% and +7%, the
+supply by less than 0.5% and temperature by -1.2% and 0%. The capacitor corner moves code 15 by
+-11% and +12% and code 0 by 2%. The previous revision's supply term (-13% and +8%) is gone.
+
+The second table is the previous revision, the faster ring on a pfet source on the drawn core's
+extracted netlist with the V2I follower of case 19 (run of ``make spread`` on that revision,
 extracted core, other blocks schematic).
 
-.. list-table:: One factor at a time, this revision (extracted core)
+.. list-table:: One factor at a time, previous revision (pfet source, extracted core)
    :header-rows: 1
 
    * - Factor
@@ -300,15 +538,14 @@ extracted core, other blocks schematic).
      - 2.515
      - 1.454
 
-The supply is still the largest term (-13% and +8% at code 0), then the process (-9% and +9%)
-and the resistor (-6% and +6%). Temperature now moves the frequency by less than 0.6%, where it
-moved it by 2% and 4% with the follower on its resistor load. The ring's rail sits near 1.48 V
-at tt, so at 1.62 V the source has little headroom left.
+On that revision the supply was the largest term (-13% and +8% at code 0), then the process (-9%
+and +9%) and the resistor (-6% and +6%). The ring's rail sat near 1.48 V at tt, so at 1.62 V the
+source had little headroom left.
 
-The second table is the previous revision, with the first cut's ring, on its schematic with wire
+The third table is the revision before, with the first cut's ring, on its schematic with wire
 estimates (run of ``make spread`` on that revision, schematic).
 
-.. list-table:: One factor at a time, previous revision (schematic)
+.. list-table:: One factor at a time, first cut's ring (schematic)
    :header-rows: 1
 
    * - Factor
@@ -374,7 +611,7 @@ estimates (run of ``make spread`` on that revision, schematic).
 
 The supply is the largest term on the first cut's bias (the frequency moves by -11% and +12%), then
 the resistor (-8% and +9%) and the process (-6% and +5%). The bias follows the supply and does not
-cancel the ring's own spread. The third table is the integrating tracking loop of the design
+cancel the ring's own spread. The fourth table is the integrating tracking loop of the design
 failures document (attempt 7, with its integrator to VSS), which is not landed. It was run with
 the same script on a scratch copy of the V2I, schematic.
 
@@ -451,7 +688,8 @@ Crossed corners
 
 ``make crossed`` runs each block's shortest benches once at six corners that the specification's
 ranges allow besides the locked ones (``studies/crossed.toml``). The run of this revision, with
-the drawn core's extracted netlist and the new V2I follower load, gives:
+the drawn core's extracted netlist, the sink and the flat V2I, gives (node d stands where node X
+stood, and the V2I loop is the sink loop):
 
 .. list-table::
    :header-rows: 1
@@ -459,59 +697,60 @@ the drawn core's extracted netlist and the new V2I follower load, gives:
 
    * - Corner
      - V2I loop margin (deg)
-     - X at 1.3 V (V)
+     - d at 1.3 V (V)
      - Start-up (ns)
      - Ordered cycles
      - Idle current (uA)
      - Held
    * - ss, res and cap low, 1.62 V, -40 C
-     - 65.1
-     - 1.000
-     - 5.70
-     - 7
-     - 0.0005
+     - 106.7
+     - 1.224
+     - 8.34
+     - 10
+     - 0.000708
      - yes
    * - ss, res and cap low, 1.62 V, 85 C
-     - 67.6
-     - 1.16
-     - 5.34
-     - 7
-     - 0.038
+     - 89.4
+     - 1.149
+     - 8.37
+     - 11
+     - 0.0473
      - yes
    * - ff, res and cap high, 1.98 V, -40 C
-     - 61.5
-     - 1.59
-     - 4.74
-     - 9
-     - 0.007
+     - 92.3
+     - 1.463
+     - 17.51
+     - 10
+     - 0.00705
      - yes
    * - ff, res and cap high, 1.98 V, 85 C
-     - 111.9
-     - 1.70
-     - 4.30
+     - 87.7
+     - 1.375
+     - 17.63
      - 11
-     - 6.43
+     - 6.82
      - yes
    * - ff, res and cap low, 1.62 V, 85 C
-     - 68.0
-     - 1.20
-     - 4.45
-     - 11
-     - 2.98
+     - 88.3
+     - 1.050
+     - 10.31
+     - 14
+     - 3.21
      - yes
    * - ss, res and cap high, 1.98 V, -40 C
-     - 62.5
-     - 1.57
-     - 5.28
+     - 90.5
+     - 1.572
+     - 17.43
      - 9
-     - 0.0008
+     - 0.00107
      - yes
 
-Every block held at every crossed corner. The tightest figure is node X at 1.3 V with ss devices,
-low passives, 1.62 V and -40 C, which sits at 1.0005 V against the V2I's own row of 1.0 V. The
-saturation margins of both V2I legs stayed above 300 mV. On the previous revision, with the
-resistor load on the follower, the V2I loop had no unity crossing at ff with high passives,
-1.98 V and 85 C, as at the locked ff_hot corner (case 19).
+Every block held at every crossed corner. The tightest figures are node d at ff with low passives
+at 1.62 V and 85 C (1.050 V against the row's 1.0 V), and the start-up at ff with high passives
+(17.5 and 17.6 ns against 20 ns), where the slower ring current with high resistors meets the
+fast devices. The smallest saturation margins are 63 mV on the tuning pair (ss, high passives,
+1.98 V, -40 C) and 176 mV on the fixed current's devices. The run took 67 CPU-minutes (4,033 s)
+on 4 cores. The study does not run the V2I's amplifier and copy loops (bench ``v2i_servo``).
 
 I/Q matching
 ------------
@@ -672,16 +911,15 @@ magnitude.
      - 1.108
      - 1
      - 0
-   * - This revision (``make mismatch``)
+   * - Previous revision, final (``make mismatch``)
      - 0.157
      - 0.549
      - 1.364
      - 2
      - 0
 
-The last two lines are ``make mismatch`` on the extracted core, before and after the V2I
-follower's load was changed (case 19). The new sink adds a device, so the samples draw a new set
-of mismatches, and the spread is the same within its sampling error.
+The last two lines are ``make mismatch`` on the previous revision's extracted core, before and
+after the V2I follower's load was changed (case 19).
 
 The band part of the same target, ``band`` over 20 samples at tt, gives:
 
@@ -697,25 +935,29 @@ The band part of the same target, ``band`` over 20 samples at tt, gives:
    * - Faster ring on the extracted core, V2I follower on its resistor
      - 23.07, 0.19, 22.87
      - 44.51, 1.64, 39.99
-   * - This revision (``make mismatch``)
+   * - Previous revision, final (``make mismatch``)
      - 22.55, 0.41, 21.95
      - 57.39, 1.44, 53.60
 
-Monotonicity and overlap therefore hold with margin at tt: on this revision the worst step is
-22 MHz against 0, and the worst overlap 54% of a fine span against 15%. The overlap grew with
-the V2I change, because the mirror input left triode and the fine span grew with it.
+On the previous revision the worst step was 22 MHz against 0, and the worst overlap 54% of a fine
+span against 15%. The row ``iq_error`` was met in every sample, and the 50 samples gave a sigma
+of 0.55 degrees and a worst of 1.36 degrees, with two samples above 1 degree.
 
-On the previous revision the row ``iq_error`` is met in every sample, and the stretch row
-``iq_error_stretch`` is missed in 3 of them. On this revision, with the faster ring on the
-extracted core and the new V2I follower load, the 50 samples of ``make mismatch`` give a sigma
-of 0.55 degrees and a worst of 1.36 degrees, with two samples above 1 degree. The aim of 0.4
-degrees is not reached. The sigma is 0.55 degrees against an aim of 0.4. The ring core, which is not
-changed here, is now the largest share in the split above (0.26 degrees), ahead of the buffer's
-input inverters (0.22 degrees). A further step needs better matching of the ring's P and N
-halves, a wider buffer front end with the extra load that it puts on the ring, or a loop that
-corrects the duty cycle of CK, which sizing cannot replace.
+``make mismatch`` was not run on this revision, the lean core on its sink with the flat bias. Its
+band part runs 20 band benches on the extracted core, about 10 CPU-minutes each, and it did not
+fit beside the sign-off run. The only mismatch figures of this revision are therefore the eight
+samples of the sign-off run at tt. They give ``iq_signed_deg`` from -1.80 to -0.06 degrees, a mean
+of -0.97 and a sigma of 0.74 degrees, so ``iq_error`` is met in every sample with 0.2 degrees to
+spare and the stretch row is missed in five of eight. The mean has moved from near 0 to -0.97
+degrees: the buffer copies that loaded stages 1 and 2 are gone, and the extracted core's P and N
+lines differ slightly in their wiring, so CK's duty is no longer trimmed to 50%. MISMATCHBAND
 
-The new sizes cost 1.6 mW and lower the frequency of a given code by about 1.2%, from the larger
+On the previous revision the aim of a 0.4 degree sigma was not reached either. The ring core was
+then the largest share in the split above (0.26 degrees), ahead of the buffer's input inverters
+(0.22 degrees). A further step needs better matching of the ring's P and N halves, a trim of CK's
+duty, or a loop that corrects it, which sizing cannot replace.
+
+On the resizing of the buffer and dividers that came before, the new sizes cost 1.6 mW and lower the frequency of a given code by about 1.2%, from the larger
 input load on stage 3. The wider devices leak more, and the idle current at ff_hot doubles. The
 other rows that the sizes bear on still hold:
 

@@ -581,3 +581,16 @@ sink. The model then took 1.624 mA for the ring and ran 3.8, 4.9 and 5.7% fast a
 15 (ff_cold, schematic), where the same model with an earlier cut of the V2I had agreed within 0.5%. The
 sink run and the tuning-path noise are now read in the source that holds VS, which stands where
 the ring does.
+
+Planted buffer fault no longer caught on the extracted core
+-----------------------------------------------------------
+
+The planted fault ``model_buffer_bias`` draws the buffer's self-bias resistors at a tenth of their
+length, which loads the ring's last stage through about 3 kOhm. In the sign-off run of this
+revision it moved the model against the transistors to 2.47% at tt, 2.57% at ss_cold and 2.64% at
+ss_hot, and 1.5% at the fast corners, under the 3% of ``model_agreement``, so the sign-off found
+no row that went from met to missed. The wider ring of the final drawing drives that load with
+more current than the schematic ring did, on which the same fault gave 4.8% at tt. Resistors at a
+thirtieth of their length gave 2.4% at tt, and at ss_hot the ring started too late for the model
+bench's window (scratch runs). The fault stays in the configuration and stands in the pending
+list as a miss.

@@ -13,7 +13,9 @@ if {[info exists cal_corner]} {
 # The values were typed in from runs of the band bench on the extracted core
 # of this revision (signoff sim signoff/ringlo.toml band, one corner a run):
 # ss_hot at 1.975 GHz, above the 1.936 GHz of ss_cold, and ff_hot at 2.941 GHz,
-# above the 2.939 GHz of ff_cold.
+# above the 2.939 GHz of ff_cold. The ff_hot run still counted three periods a
+# code. The sign-off run of this revision, with two, gives 2.945 GHz there,
+# which the 10% margin covers.
 set vco_top_ghz(slow) 1.975
 set vco_top_ghz(fast) 2.941
 

@@ -5,15 +5,16 @@
 switch equal MIM units by thermometer code, so adjacent bands stay monotonic and overlapping
 under mismatch, and a voltage-to-current converter tunes within a band. A buffer turns the ring
 output into CMOS clocks, and two static master-slave dividers give I/Q at VCO/2 and VCO/4. The
-MODE pin selects which pair reaches the outputs. The calibration logic `lo_cal` picks the band
+MODE pin selects which pair reaches the outputs. The ring is starved by an lvt sink at its foot,
+whose gate the converter drives from a current that follows the resistor corner and little else. The calibration logic `lo_cal` picks the band
 code at start-up by counting FDIV4, and a Python model gives the band curves and a phase-noise
 estimate from block runs at each corner.
 
 ```
-             +--------+  VBP  +------------------------+  P, N  +-----------+ CK, CKB +---------+ I2, Q2  +--------+
+             +--------+  VBN  +------------------------+  P, N  +-----------+ CK, CKB +---------+ I2, Q2  +--------+
  VTUNE ----->| lo_v2i |------>| lo_core                |------->| lo_buffer |-------->| lo_div2 |--+------>| lo_mux |--> LO_IP, LO_IN
- EN -------->|        |       | current source, ring   |        +-----------+         +---------+  |       |        |--> LO_QP, LO_QN
-             +--------+       | of 3 latched stages,   |                                          |       |        |--> FDIV4
+ EN -------->|        |<------| ring of 3 latched      |        +-----------+         +---------+  |       |        |--> LO_QP, LO_QN
+             +--------+  VS   | stages on a sink,      |                                          |       |        |--> FDIV4
  BAND[14:0] ----------------->| 3 x 15 MIM units       |                              +---------+ |  I2   |        |<-- MODE
                               +------------------------+                              | lo_div2 |<+       |        |
                                                                                       +---------+-------->|        |
@@ -26,7 +27,7 @@ Every row of the specification's limits and of the project's own configuration, 
 run of this revision (`signoff run signoff/ringlo.toml`, the run that CI makes). Every bench that
 holds the core simulates the drawn core's extracted netlist (capacitance only), with the other
 blocks as schematics, so a cell marked met comes from the extracted core wherever its bench holds
-the core (all but the three V2I benches). The rows `phase_noise` and `model_agreement` come from
+the core (all but the four V2I benches). The rows `phase_noise` and `model_agreement` come from
 the Python model, whose phase noise is an estimate from `.noise` at operating points, and the
 `cal_*` rows from the calibration logic's Icarus bench and its OpenROAD flow. Rows that are not
 met are listed with their reasons in `signoff/pending`, which CI prints. The table is generated
@@ -35,45 +36,51 @@ by `doc/results.py` from that run.
 <!-- results: made by doc/results.py -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch at tt (worst) | Status |
 |---|---|---|---|---|---|---|---|---|
-| coverage_low | ≤ 1.7 GHz | 1.433 | no value | no value | no value | no value |  | not measured |
-| coverage_high | ≥ 1.9 GHz | 2.096 | no value | no value | no value | no value |  | not measured |
-| monotonic | ≥ 0 MHz |  |  |  |  |  | 21.95 (8 samples) | met (extracted core) |
-| overlap | ≥ 15 % |  |  |  |  |  | 56.07 (8 samples) | met (extracted core) |
-| kvco_min | ≥ 60 MHz/V | 106.6 | 40.11 | 44.39 | 186.7 | 131.2 |  | missed (extracted core) |
-| kvco_max | ≤ 360 MHz/V | 161.4 | 73.37 | 91.01 | 270.6 | 178.9 |  | met (extracted core) |
-| iq_error | ≤ 2 deg |  |  |  |  |  | 0.9641 (8 samples) | met (extracted core) |
-| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 0.9641 (8 samples) | met (extracted core) (stretch) |
-| function_typical | ≥ 5 | 9 |  |  |  |  |  | met (extracted core) |
-| function | ≥ 5 | 9 | 7 | 6 | 13 | 13 |  | met (extracted core) |
-| startup | ≤ 20 ns | 4.789 | 6.944 | 6.44 | 3.852 | 3.675 |  | met (extracted core) |
-| power | ≤ 12.6 mW | 10.66 |  |  |  |  |  | met (extracted core) |
-| v2i_stability | ≥ 45 deg | 64.49 | 66.9 | 72.57 | 57.58 | 100.3 |  | met (schematic) |
-| phase_noise | ≤ -86 dBc/Hz | -100.2 | -104.1 | -103.5 | -97 | -95.98 |  | met (model, on the extracted core) |
-| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -100.2 |  |  |  |  |  | met (model, on the extracted core) (stretch) |
-| model_agreement | ≤ 3 % | 1.775 | 1.498 | 1.419 | 0.674 | 1.575 |  | met (model, on the extracted core) |
+| coverage_low | ≤ 1.7 GHz | 1.184 | 0.8567 | 0.8966 | 1.602 | 1.644 |  | met (extracted core) |
+| coverage_high | ≥ 1.9 GHz | 2.37 | 1.936 | 1.975 | 2.939 | 2.945 |  | met (extracted core) |
+| monotonic | ≥ 0 MHz |  |  |  |  |  | 34.84 (8 samples) | met (extracted core) |
+| overlap | ≥ 15 % |  |  |  |  |  | 23.34 (8 samples) | met (extracted core) |
+| kvco_min | ≥ 60 MHz/V | 128.6 | 105.1 | 96.53 | 170.9 | 154 |  | met (extracted core) |
+| kvco_max | ≤ 360 MHz/V | 217.1 | 203.6 | 191.7 | 291.4 | 248.6 |  | met (extracted core) |
+| iq_error | ≤ 2 deg |  |  |  |  |  | 1.801 (8 samples) | met (extracted core) |
+| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 1.801 (8 samples) | missed (extracted core) (stretch) |
+| function_typical | ≥ 5 | 10 |  |  |  |  |  | met (extracted core) |
+| function | ≥ 5 | 10 | 8 | 9 | 14 | 13 |  | met (extracted core) |
+| startup | ≤ 20 ns | 11.48 | 15.38 | 14.41 | 13.2 | 11.58 |  | met (extracted core) |
+| power | ≤ 12.6 mW | 11.26 |  |  |  |  |  | met (extracted core) |
+| v2i_stability | ≥ 45 deg | 88.9 | 95.1 | 86.71 | 91.95 | 87.65 |  | met (schematic) |
+| phase_noise | ≤ -86 dBc/Hz | -88.4 | -90.39 | -89.03 | -87.92 | -86.82 |  | met (model, on the extracted core) |
+| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -88.4 |  |  |  |  |  | missed (model, on the extracted core) (stretch) |
+| model_agreement | ≤ 3 % | 1.598 | 0.275 | 1.396 | 0.71 | 1.152 |  | met (model, on the extracted core) |
 | cal_bench | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
 | cal_reset | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
-| cal_setup_slack | ≥ 0 ns | 0.8108 |  |  |  |  |  | met (routed logic) |
-| cal_hold_slack | ≥ 0 ns | 0.1482 |  |  |  |  |  | met (routed logic) |
+| cal_setup_slack | ≥ 0 ns | 0.2041 |  |  |  |  |  | met (routed logic) |
+| cal_hold_slack | ≥ 0 ns | 0.2091 |  |  |  |  |  | met (routed logic) |
 | cal_route | ≤ 0 | 0 |  |  |  |  |  | met (routed logic) |
-| band_step | ≤ 1 % | 0.0005828 | 0.001739 | 0.001685 | 0.002181 | 0.002568 |  | met (extracted core) |
-| idle_current | ≤ 10 uA | 0.01973 | 0.0004994 | 0.03771 | 0.006505 | 6.435 |  | met (extracted core) |
-| v2i_node_x | ≥ 1 V | 1.391 | 1.086 | 1.241 | 1.53 | 1.639 |  | met (schematic) |
-| v2i_tune_saturation | ≥ 0 mV | 688.9 | 455.4 | 516.2 | 861.4 | 876.3 |  | met (schematic) |
-| v2i_fixed_saturation | ≥ 0 mV | 656.4 | 392.8 | 536 | 776.9 | 862 |  | met (schematic) |
-| v2i_bandwidth | ≥ 20 MHz | 652.3 | 552.3 | 457.5 | 968.4 | 654.3 |  | met (schematic) |
+| band_step | ≤ 1 % | 0.08067 | 0.1206 | 0.1209 | 0.03528 | 0.2326 |  | met (extracted core) |
+| idle_current | ≤ 10 uA | 0.02166 | 0.0007077 | 0.04734 | 0.007053 | 6.821 |  | met (extracted core) |
+| v2i_node_x | ≥ 1 V | 1.313 | 1.242 | 1.174 | 1.445 | 1.354 |  | met (schematic) |
+| v2i_tune_saturation | ≥ 0 mV | 102.7 | 56.72 | 112.7 | 87.75 | 147.7 |  | met (schematic) |
+| v2i_fixed_saturation | ≥ 0 mV | 262.2 | 189.7 | 213.3 | 324.5 | 365.5 |  | met (schematic) |
+| v2i_bandwidth | ≥ 20 MHz | 144.1 | 78.59 | 114.4 | 168.8 | 172.1 |  | met (schematic) |
+| v2i_amplifier_stability | ≥ 45 deg | 49.55 | 51.34 | 51.58 | 47.27 | 49.28 |  | met (schematic) |
+| v2i_copy_margin | ≥ 6 dB | 15.26 | 8.115 | 13.84 | 15.34 | 16.97 |  | met (schematic) |
+| v2i_copy_error | ≤ 50 mV | 12.57 | 2.823 | 11.45 | 12.15 | 24.57 |  | met (schematic) |
+| v2i_supply | ≤ 3 % | 1.15 | 1.083 | 1.11 | 1.333 | 1.501 |  | met (schematic) |
 <!-- end of results -->
 
-A cell reading "no value" is a corner at which no band holds 1.80 GHz, so the range that the row
-describes does not exist there. The sign-off counts such a row as not measured, and it fails. The
-verdict of this revision is SIGNOFF OPEN: it is not signed off, because every row that fails is
-on the pending list. The longer mismatch run (`make mismatch` on this revision, 50 quad and 20
-band samples on the extracted core) gives an I/Q sigma of 0.55 degrees and a worst of 1.36
-degrees, with two samples of 50 above 1 degree, and a worst step of 22.0 MHz and a worst overlap
-of 54% of a fine span over 20 samples. The band curves, a start-up, the I/Q error of
-the CI run's samples and the phase-noise estimate are plotted in `doc/band.png`,
-`doc/startup.png`, `doc/iq_error.png` and `doc/phase_noise.png`, and the datasheet, which is the
-user guide, is `doc/datasheet.rst`.
+Every row of the specification is met at every corner, with the band plan closed on the
+extracted core: the band that holds 1.80 GHz reaches from 0.86 GHz (ss_cold) or 1.64 GHz (ff_hot)
+up to 1.94 GHz (ss_cold) or 2.95 GHz (ff_hot). The two stretch rows are missed: the I/Q error is
+1.80 degrees in the worst of eight samples, and the phase-noise estimate is -88.4 dBc/Hz at tt.
+The verdict is SIGNOFF OPEN: one planted fault, the buffer's self-bias resistors at a tenth of their
+length, moves the model's figure only to 2.6% on the extracted core against the 3% of
+`model_agreement`, so it is no longer caught, and it stands in `signoff/pending` as a listed miss.
+`make mismatch` was not run on this revision. The band curves,
+a start-up, the I/Q error of the CI run's samples and the phase-noise estimate are plotted in
+`doc/band.png`, `doc/startup.png`, `doc/iq_error.png` and `doc/phase_noise.png`, and the
+datasheet, which is the user guide, is `doc/datasheet.rst`. The open items, among them the CI's
+CPU time and the drawn core's wiring budget, are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -92,8 +99,9 @@ One bench at one corner is `make sim BENCH=band CORNER=ss_cold`.
 The mismatch spread at tt is measured outside CI by `make mismatch`. It runs quad over 50
 samples and band over 20, each into its own folder under `MISMATCH_OUT` (default
 `build/mismatch`) with `JOBS` cores (default 3), and prints the mean, sigma and worst of
-`iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. The quad part takes about 50 CPU-minutes
-and the band part about 50, and `make mismatch-quad` or `make mismatch-band` runs one of them.
+`iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. On the extracted core the quad part takes
+about 60 CPU-minutes and the band part about 200, and `make mismatch-quad` or `make mismatch-band`
+runs one of them.
 
 Three more studies run outside CI. `make spread` moves one factor at a time away from typical
 (process, resistor corner, capacitor corner, supply, temperature) and prints the band edges, the
