@@ -950,7 +950,11 @@ samples of the sign-off run at tt. They give ``iq_signed_deg`` from -1.80 to -0.
 of -0.97 and a sigma of 0.74 degrees, so ``iq_error`` is met in every sample with 0.2 degrees to
 spare and the stretch row is missed in five of eight. The mean has moved from near 0 to -0.97
 degrees: the buffer copies that loaded stages 1 and 2 are gone, and the extracted core's P and N
-lines differ slightly in their wiring, so CK's duty is no longer trimmed to 50%. MISMATCHBAND
+lines differ slightly in their wiring, so CK's duty is no longer trimmed to 50%. The
+band samples of the same run give a smallest step of 34.8 to 37.9 MHz and a smallest overlap of
+23.3 to 30.7% of a fine span, so ``monotonic`` and ``overlap`` hold in every sample. The overlap
+is smaller than on the previous revision (54% at worst over 20 samples), because the fine span is
+now about 8% against a code step near 5.6% at tt.
 
 On the previous revision the aim of a 0.4 degree sigma was not reached either. The ring core was
 then the largest share in the split above (0.26 degrees), ahead of the buffer's input inverters
