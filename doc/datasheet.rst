@@ -506,8 +506,9 @@ Drawn core
 ``make layout`` builds it. Each bank is two dense MIM columns, P plates in one and N plates in the
 other, with each unit's switch and pull-ups in a row between them. The 15 units of a bank sit in
 thermometer order about the bank's centre with equal wiring to each, inside a ring of dummy MIMs
-held at VDD. The three stages sit side by side above their banks, the ring lines above the stages,
-with no line beside its own partner, and the enable and hold row above the lines. The sink and
+held at VDD. The three stages sit side by side above their banks, the ring lines above the stages
+in an order that mirrors P and N, with no line beside its own partner, and the enable and hold row
+above the lines. The sink and
 the VS decoupling stand to the right.
 
 .. figure:: lo_core_layout.png
@@ -516,7 +517,7 @@ the VS decoupling stand to the right.
 
 The drawn core passes zero DRC errors in the PDK's KLayout deck and Magic's full rules, and
 netgen matches it to the schematic (``signoff run signoff/lo_core.toml``). It covers 23,753 um2.
-Extracted, each ring node carries 23 to 31 fF of wiring (the coupling to its partner counted
+Extracted, each ring node carries 23 to 32 fF of wiring (the coupling to its partner counted
 twice) and each switch node about 3.1 fF, against a budget of 8 fF and 1.0 fF, so the ring was
 widened to reach the slow top. The node table and its run are in the design review. The core's
 schematic carries no wire estimates, because every bench that holds the core simulates the

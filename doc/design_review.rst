@@ -343,41 +343,46 @@ revision's drawing:
      - To own plates (fF)
      - Budget sum (fF)
    * - P1
-     - 9.94
-     - 1.79
-     - 15.48
+     - 9.42
+     - 1.75
+     - 15.28
      - 10.44
-     - 28.99
+     - 28.21
    * - N1
-     - 8.81
-     - 1.79
-     - 17.09
+     - 9.50
+     - 1.75
+     - 17.28
      - 10.44
-     - 29.47
+     - 30.29
    * - P2
-     - 6.63
-     - 1.27
-     - 13.76
+     - 8.87
+     - 1.29
+     - 13.50
      - 10.44
-     - 22.93
+     - 24.95
    * - N2
-     - 10.08
-     - 1.27
-     - 12.70
+     - 7.84
+     - 1.29
+     - 12.85
      - 10.44
-     - 25.32
+     - 23.27
    * - P
-     - 10.69
-     - 2.19
-     - 16.07
+     - 11.56
+     - 2.43
+     - 15.76
      - 10.44
-     - 31.14
+     - 32.17
    * - N
-     - 10.17
-     - 2.19
-     - 16.90
+     - 10.54
+     - 2.43
+     - 16.06
      - 10.44
-     - 31.45
+     - 31.46
+
+A node and its partner differ by up to 2.1 fF (P1 and N1), but the ring lines run in an order
+that mirrors P and N, so the switched wiring of the three N nets and of the three P nets, each
+coupling weighted by the phase between its two nets, differs by 0.9 fF in sum (4.7 fF in the
+earlier order, see the design failures).
 
 The 90 switch nodes carry 2.92 to 3.36 fF (mean 3.11 fF), not counting the 0.62 to 0.69 fF that
 each couples to its own ring node. The budget of the plan was 8 fF a ring node and 1.0 fF a switch

@@ -575,7 +575,7 @@ is still caught at tt, with 1.8 points to spare.
 Sink current read at the sink's source pin
 ------------------------------------------
 
-The sink run read the current at VSSR. The an earlier V2I returns part of the sink's current into
+The sink run read the current at VSSR. An earlier V2I returns part of the sink's current into
 VS through its copy of VS (xmx), 113 uA of 1.624 mA at ff_cold, so the ring carries less than the
 sink. The model then took 1.624 mA for the ring and ran 3.8, 4.9 and 5.7% fast at codes 0, 7 and
 15 (ff_cold, schematic), where the same model with an earlier cut of the V2I had agreed within 0.5%. The
@@ -594,3 +594,32 @@ more current than the schematic ring did, on which the same fault gave 4.8% at t
 thirtieth of their length gave 2.4% at tt, and at ss_hot the ring started too late for the model
 bench's window (scratch runs). The fault stays in the configuration and stands in the pending
 list as a miss.
+
+I/Q error from the order of the drawn ring lines
+------------------------------------------------
+
+The six ring lines above the stages ran in the order P, P2, N1, N, P1, N2 from the stages up. The
+N lines then carried 4.7 fF more switched wiring than the P lines (partner couplings weighted by
+their phase), so on the extracted core at tt N lagged P by 5.6 ps of a 566 ps CK period, where the
+schematic core gives 0.3 ps. The buffer passes about 56% of that lag on as a CKB edge early
+against CK, and the divider turns each picosecond of it into about 0.13 degrees of I/Q error. The
+I/Q error read -0.87 degrees with no mismatch (0.02 degrees on the schematic core) and -1.21
+degrees mean, 0.69 degrees sigma and -2.45 degrees worst (sample 9) over 16 mismatch samples, so
+sample 9 missed the specification's 2 degrees (scratch runs of a copy of bench ``quad`` that also
+saved the buffer's and the divider's nodes).
+
+Attempts, each a scratch run at tt with no mismatch:
+
+- Buffer latch at twice and at four times its width: -0.93 and -1.05 degrees. A latch follows
+  whichever half switches first and does not average the two halves.
+- 4 fF more on P at the macro's top: -0.11 degrees, which confirmed the cause but slows the ring.
+- Every riser and hold drop drawn up to the full height of the lines, so that no line's vertical
+  wiring depends on its place (extraction only): the N lines still carried 2.8 fF more.
+
+Fix: the lines now run N2, P1, N, an empty track, P, N1, P2. The order reads the same with P and N
+swapped and read from the top, every two neighbours are 60 degrees apart in phase, and the sum of
+switched wiring differs by 0.9 fF between the halves. N lags P by 0.6 ps, and the I/Q error reads
+-0.09 degrees with no mismatch and -0.31 degrees mean, 0.72 degrees sigma and -1.77 degrees worst
+(sample 9) over the same 16 samples (scratch runs). The rest of the spread is mostly the ring's own
+P to N lag under mismatch (3.4 ps sigma, about 0.44 degrees) and the buffer's input inverters.
+The bench row ``iq_error_16`` reads the specification's I/Q row over these 16 samples.
