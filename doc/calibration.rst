@@ -21,7 +21,9 @@ Ports
      - 32 MHz reference
    * - rst_n
      - input
-     - Asynchronous reset, active low. Gives code 7 and all status low
+     - Asynchronous reset, active low. Gives code 7 and all status low. In RTL simulation rst_n
+       must fall after time zero: a variable declared low gives no edge and leaves the VCO/8
+       count unknown
    * - start
      - input
      - Starts a calibration, sampled on clk. A start while busy begins the search again
