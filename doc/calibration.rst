@@ -123,8 +123,9 @@ FDIV4 is timed at each corner's own highest VCO/4 with 10% margin. The VCO runs 
 fast corner, so that corner has the shorter period. The SDC holds the highest VCO frequency of
 each corner (the band bench's code 0 at 1.3 V) and works out the FDIV4 period from it, so you
 change only those two figures, and the run named beside them, when the band moves. They are
-1.975 GHz at ss_hot and 2.941 GHz at ff_hot, from runs of the band bench on the extracted core of
-this revision. The ring on its sink with the flat bias spreads less over the corners than the
+1.975 GHz at ss_hot and 2.941 GHz at ff_hot, from runs of the band bench on the extracted core
+before its ring lines took their mirrored order. The sign-off run of this revision gives 1.979 and
+2.949 GHz there, 0.3% higher, which the 10% margin covers. The ring on its sink with the flat bias spreads less over the corners than the
 previous revision's, so the slow corner's FDIV4 rose from 0.423 to 0.543 GHz. The counter's
 12-bit incrementer then missed setup by 0.18 ns at the slow corner once ABC had mapped it to a
 ripple of half adders, so the flow keeps Yosys's own adder mapping (``SYNTH_ARGS = -noabc``).

@@ -8,9 +8,11 @@ one supply of 1.62 to 1.98 V at -40 to 85 C. Every figure below comes from ngspi
 its run. The core is drawn, and its figures come from its extracted layout, with the other blocks
 as schematics. The phase-noise figures and the band tables of the calibration testbench come
 from the model (see the model's own document, ``doc/model.rst``). Every row of the specification
-is met at every corner in the sign-off run of this revision. The two stretch rows are not met:
-the I/Q error reaches 1.80 degrees in the worst of eight mismatch samples against 1 degree, and
-the phase-noise estimate is -88.4 dBc/Hz at tt against -90.
+is met at every corner in the sign-off run of this revision. The I/Q error stays within 2 degrees in
+each of 16 mismatch samples at tt (worst 1.77 degrees) and in each of 50 samples of ``make
+mismatch-quad`` on the extracted core (mean -0.23, sigma 0.68 degrees). The two stretch rows are
+not met: the I/Q error reaches 1.10 degrees in the worst of the eight samples of the stretch row
+against 1 degree, and the phase-noise estimate is -88.4 dBc/Hz at tt against -90.
 
 Operation
 ---------
@@ -201,20 +203,20 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - Status
    * - coverage_low
      - ≤ 1.7 GHz
-     - 1.184
-     - 0.8567
-     - 0.8966
-     - 1.602
-     - 1.644
+     - 1.185
+     - 0.8563
+     - 0.8957
+     - 1.605
+     - 1.647
      -
      - met (extracted core)
    * - coverage_high
      - ≥ 1.9 GHz
-     - 2.37
-     - 1.936
-     - 1.975
-     - 2.939
+     - 2.375
+     - 1.94
+     - 1.979
      - 2.945
+     - 2.949
      -
      - met (extracted core)
    * - monotonic
@@ -224,7 +226,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 34.84 (8 samples)
+     - 34.93 (8 samples)
      - met (extracted core)
    * - overlap
      - ≥ 15 %
@@ -233,24 +235,24 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 23.34 (8 samples)
+     - 23.06 (8 samples)
      - met (extracted core)
    * - kvco_min
      - ≥ 60 MHz/V
-     - 128.6
-     - 105.1
-     - 96.53
-     - 170.9
-     - 154
+     - 129.1
+     - 105.4
+     - 99.42
+     - 171.2
+     - 137.6
      -
      - met (extracted core)
    * - kvco_max
      - ≤ 360 MHz/V
-     - 217.1
-     - 203.6
-     - 191.7
-     - 291.4
-     - 248.6
+     - 218.7
+     - 204.3
+     - 191.6
+     - 320.1
+     - 248
      -
      - met (extracted core)
    * - iq_error
@@ -260,7 +262,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 1.801 (8 samples)
+     - 1.1 (8 samples)
      - met (extracted core)
    * - iq_error_stretch (stretch)
      - ≤ 1 deg
@@ -269,7 +271,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      -
      -
      -
-     - 1.801 (8 samples)
+     - 1.1 (8 samples)
      - missed (extracted core) (stretch)
    * - function_typical
      - ≥ 5
@@ -283,7 +285,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
    * - function
      - ≥ 5
      - 10
-     - 8
+     - 9
      - 9
      - 14
      - 13
@@ -291,16 +293,16 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (extracted core)
    * - startup
      - ≤ 20 ns
-     - 11.48
-     - 15.38
-     - 14.41
-     - 13.2
-     - 11.58
+     - 11.47
+     - 15.37
+     - 14.4
+     - 12.86
+     - 11.57
      -
      - met (extracted core)
    * - power
      - ≤ 12.6 mW
-     - 11.26
+     - 11.25
      -
      -
      -
@@ -318,16 +320,16 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (schematic)
    * - phase_noise
      - ≤ -86 dBc/Hz
-     - -88.4
-     - -90.39
-     - -89.03
-     - -87.92
-     - -86.82
+     - -88.43
+     - -90.44
+     - -89.07
+     - -87.97
+     - -86.86
      -
      - met (model, on the extracted core)
    * - phase_noise_stretch (stretch)
      - ≤ -90 dBc/Hz
-     - -88.4
+     - -88.43
      -
      -
      -
@@ -336,11 +338,11 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - missed (model, on the extracted core) (stretch)
    * - model_agreement
      - ≤ 3 %
-     - 1.598
-     - 0.275
-     - 1.396
-     - 0.71
-     - 1.152
+     - 0.717
+     - 1.106
+     - 0.557
+     - 0.179
+     - 0.344
      -
      - met (model, on the extracted core)
    * - cal_bench
@@ -390,17 +392,26 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
      - met (routed logic)
    * - band_step
      - ≤ 1 %
-     - 0.08067
-     - 0.1206
-     - 0.1209
-     - 0.03528
-     - 0.2326
+     - 0.0787
+     - 0.1317
+     - 0.1215
+     - 0.03476
+     - 0.05388
      -
+     - met (extracted core)
+   * - iq_error_16
+     - ≤ 2 deg
+     -
+     -
+     -
+     -
+     -
+     - 1.769 (16 samples)
      - met (extracted core)
    * - idle_current
      - ≤ 10 uA
-     - 0.02166
-     - 0.0007077
+     - 0.02432
+     - 0.0007078
      - 0.04734
      - 0.007053
      - 6.821
@@ -491,7 +502,7 @@ are generated from that run by ``doc/results.py`` and ``doc/plots.py``.
 
 .. figure:: iq_error.png
 
-   I/Q error of each mismatch sample at tt, divide-by-2 at 900 MHz, with the limit (2 degrees)
+   I/Q error of each of the 16 mismatch samples at tt, divide-by-2 at 900 MHz, with the limit (2 degrees)
    and the stretch goal (1 degree) (extracted core, bench ``quad`` of the sign-off run).
 
 .. figure:: phase_noise.png
@@ -516,7 +527,7 @@ the VS decoupling stand to the right.
    Drawn ``lo_core`` (made by ``doc/layout_png.py`` from the built layout).
 
 The drawn core passes zero DRC errors in the PDK's KLayout deck and Magic's full rules, and
-netgen matches it to the schematic (``signoff run signoff/lo_core.toml``). It covers 23,753 um2.
+netgen matches it to the schematic (``signoff run signoff/lo_core.toml``). It covers 24,190 um2.
 Extracted, each ring node carries 23 to 32 fF of wiring (the coupling to its partner counted
 twice) and each switch node about 3.1 fF, against a budget of 8 fF and 1.0 fF, so the ring was
 widened to reach the slow top. The node table and its run are in the design review. The core's
@@ -538,35 +549,35 @@ core's sign-off run below.
      - Sink current at code 0 (mA)
      - VS at code 0 (V)
    * - tt
-     - 2.268
-     - 1.230
-     - 1.843
+     - 2.272
+     - 1.232
+     - 1.845
      - 2.74
-     - 0.348
+     - 0.347
    * - ss_cold
-     - 1.850
-     - 0.901
-     - 2.054
+     - 1.854
+     - 0.902
+     - 2.056
      - 2.30
-     - 0.125
+     - 0.124
    * - ss_hot
-     - 1.887
-     - 0.935
-     - 2.018
+     - 1.891
+     - 0.936
+     - 2.020
      - 2.33
      - 0.189
    * - ff_cold
-     - 2.815
-     - 1.666
-     - 1.690
-     - 3.32
-     - 0.493
-   * - ff_hot
      - 2.821
-     - 1.696
-     - 1.664
+     - 1.668
+     - 1.691
+     - 3.32
+     - 0.492
+   * - ff_hot
+     - 2.826
+     - 1.697
+     - 1.665
      - 3.39
-     - 0.541
+     - 0.540
 
 Benches
 -------
@@ -590,8 +601,9 @@ Benches
      - As band, with codes 7 and 8 reached while the ring runs
      - Frequency error against a start at that code
    * - quad
-     - Whole chain at code 5 and 0.9 V (near 1.8 GHz at tt), divide-by-2, eight mismatch samples
-     - I/Q phase error from the differential crossings after 15 ns
+     - Whole chain at code 5 and 0.9 V (near 1.8 GHz at tt), divide-by-2, 16 mismatch samples
+       (the first eight for the rows ``iq_error`` and ``iq_error_stretch``)
+     - I/Q phase error from the rising differential crossings after 19 ns
    * - chain
      - Whole chain at code 0 and 1.3 V, EN at 1 ns, MODE from 0 to 1 at 40 ns
      - Ordered I/Q cycles at the divided VCO rate in 26 to 40 ns and 56 to 76 ns, and in each
@@ -671,16 +683,16 @@ at tt, made from block runs on the extracted core. The kit gives the 2.1 um MIM 
      - Worst overlap (% of fine span)
    * - Thermometer
      - 0 of 150,000
-     - 37.70
-     - 31.94
+     - 37.43
+     - 32.45
    * - Binary
      - 0 of 150,000
-     - 37.69
-     - 31.94
+     - 37.42
+     - 32.45
 
 The worst step and overlap of both banks come from the nominal curve at codes 14 to 15, not
-from mismatch. The binary bank's 0111 to 1000 step has a sigma of 0.212 MHz against at most
-0.102 MHz for a thermometer step, and would reach zero at 3 sigma only with a unit sigma of
+from mismatch. The binary bank's 0111 to 1000 step has a sigma of 0.211 MHz against at most
+0.100 MHz for a thermometer step, and would reach zero at 3 sigma only with a unit sigma of
 8.6%, 101 times the kit's. With the kit's MIM matching, the binary bank would not break, and the
 thermometer bank keeps its margin for matching that is worse than the kit's models predict.
 

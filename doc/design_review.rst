@@ -6,11 +6,12 @@ specification and the plan. The table keeps each fault they showed, with its fai
 fix and the test or run that now covers it. After the first cut was measured, the band plan
 was revised and reviewed a second time (cases 11 to 15). Four more cases came up in design work
 (cases 16 to 19). After the core was drawn, the plan was revised into a lean core on a sink with a
-flat bias and reviewed a third time (cases 20 to 23). The last column of cases 1 to 19 holds the
+flat bias and reviewed a third time (cases 20 to 23). Case 24 came up after that revision's
+sign-off run. The last column of cases 1 to 19 holds the
 figures recorded at the sign-off run of the previous revision, which had a pfet source on a ring
 rail and the first V2I. This revision replaced both, so those figures describe that revision, and
 the rows that cover each case are judged again in the results table of the datasheet. Cases 20 to
-23 hold figures of this revision, from its sign-off run (``signoff run signoff/ringlo.toml``, the
+24 hold figures of this revision, from its sign-off run (``signoff run signoff/ringlo.toml``, the
 CI run, at the corners tt, ss_cold, ss_hot, ff_cold and ff_hot) unless the row names another run.
 Benches that hold the core simulate the drawn core's extracted netlist with the other blocks as
 schematics, and the V2I benches are schematic.
@@ -255,11 +256,13 @@ Third review: a lean core on a sink and a flat bias
        widened to 10/20 um and the V2I scaled to feed it about 2.8 mA at tt
      - Bench ``band`` prints VDD - VS (``rail0_top_v``), the sink current (``i0_top_ma``) and the
        sink's Vds and Vdsat (``sink_margin_mv``) at code 0 and 1.3 V at every corner
-     - Coverage met at every corner: the band holding 1.80 GHz spans 1.184 to 2.370 GHz at tt, 0.857
-       to 1.936 GHz at ss_cold, 0.897 to 1.975 GHz at ss_hot, 1.602 to 2.939 GHz at ff_cold, 1.644
-       to 2.945 GHz at ff_hot. KVCO stays within 97 to 291 MHz/V. At code 0 and 1.3 V the sink is
-       226 mV, 27 mV, 49 mV, 392 mV, 394 mV into saturation (tt, ss_cold, ss_hot, ff_cold, ff_hot),
-       with VDD - VS of 1.482 V, 1.519 V, 1.462 V, 1.515 V, 1.476 V at 2.94 mA, 2.46 mA, 2.50 mA,
+     - Coverage met at every corner: the band holding 1.80 GHz spans 1.185 to 2.375 GHz at tt, 0.856
+       to 1.940 GHz at ss_cold, 0.896 to 1.979 GHz at ss_hot, 1.605 to 2.945 GHz at ff_cold, 1.647
+       to 2.949 GHz at ff_hot. KVCO stays within 99 to 320 MHz/V; the 320 at ff_cold comes from code 2
+       at 0.5 V, read 1.9% low while the bias still settles, and with the first code 10 ns later the
+       same corner gives 282 MHz/V at most (scratch run). At code 0 and 1.3 V the sink is
+       226 mV, 26 mV, 49 mV, 391 mV, 393 mV into saturation (tt, ss_cold, ss_hot, ff_cold, ff_hot),
+       with VDD - VS of 1.482 V, 1.520 V, 1.462 V, 1.516 V, 1.476 V at 2.94 mA, 2.46 mA, 2.50 mA,
        3.55 mA, 3.63 mA. The 0.1 V aim is missed at ss_cold and ss_hot
    * - 21
      - A hold that pulls P1 to VSS powers the ring through stage 1 while EN is low
@@ -270,9 +273,9 @@ Third review: a lean core on a sink and a flat bias
      - Bench ``startup`` at every corner: 100 ns of EN low with no initial conditions, supply
        current of the blocks while EN is low (``idle_low_ua``), P1 - N1 at its end
        (``p1_n1_v``) and ``t_start_ns``; row ``idle_current``
-     - Supply current of the blocks with EN low 0.00945 uA, 0.00067 uA, 0.025 uA, 0.00304 uA, 2.7 uA
+     - Supply current of the blocks with EN low 0.00915 uA, 0.00067 uA, 0.025 uA, 0.00304 uA, 2.7 uA
        (tt, ss_cold, ss_hot, ff_cold, ff_hot), P1 - N1 at the end of it 0.28 V, 0.43 V, 0.30 V, 0.32
-       V, 0.17 V, start-up 11.5 ns, 15.4 ns, 14.4 ns, 13.2 ns, 11.6 ns. ``idle_current`` met, at
+       V, 0.17 V, start-up 11.5 ns, 15.4 ns, 14.4 ns, 12.9 ns, 11.6 ns. ``idle_current`` met, at
        most 6.82 uA (ff_hot)
    * - 22
      - A fine span of 8.0% at the slow corners leaves a gap at 1.80 GHz, because r0 at
@@ -283,9 +286,10 @@ Third review: a lean core on a sink and a flat bias
      - Bench ``band`` prints ``r0`` and ``span0_pct`` at every corner. The model's inequality
        check is tested with s(slow) = 8.0% and B(fast) = 1.75
        (``tests/test_model.py``, the slow-gap cases)
-     - r0 is 1.070 at ss_cold and 1.068 at ss_hot, and the fine span at code 0 is 7.61%, 9.19%,
-       8.42%, 8.61%, 7.24% (tt, ss_cold, ss_hot, ff_cold, ff_hot), so the slow gap closes with 1.74
-       and 1.11 points to spare. s(fast)/s(slow) at code 0 is 1.02. The model's check reports the
+     - r0 is 1.070 at ss_cold and 1.068 at ss_hot, and the fine span at code 0 is 7.59%, 9.20%,
+       8.40%, 8.58%, 7.21% (tt, ss_cold, ss_hot, ff_cold, ff_hot), so the slow gap closes: the
+       smallest overlap of adjacent bands is 24.3% of a fine span at ss_cold and 17.8% at ss_hot.
+       s(fast)/s(slow) at code 0 is 1.02. The model's check reports the
        slow-gap row failed for s(slow) = 8.0% and B(fast) = 1.75, and met for 8.8%
    * - 23
      - The model's band curve makes the fine span equal to the current step, where the rail's
@@ -296,26 +300,36 @@ Third review: a lean core on a sink and a flat bias
        block runs, and bends the charge per period through a run at code 7
      - The model bench prints ``span0_pct`` and ``span15_pct`` at every corner, beside the band
        bench's figures of the same names
-     - Model against band bench, fine span: tt 8.42 against 7.61% at code 0 (+11%) and 8.65 against
-       8.69% at code 15 (-1%); ss_cold 9.44 against 9.19% at code 0 (+3%) and 9.81 against 9.82% at
-       code 15 (-0%); ss_hot 8.52 against 8.42% at code 0 (+1%) and 8.84 against 8.61% at code 15
-       (+3%); ff_cold 8.35 against 8.61% at code 0 (-3%) and 8.55 against 8.53% at code 15 (+0%);
-       ff_hot 7.25 against 7.24% at code 0 (+0%) and 7.44 against 7.49% at code 15 (-1%). They agree
+     - Model against band bench, fine span: tt 8.42 against 7.59% at code 0 (+11%) and 8.65 against
+       8.71% at code 15 (-1%); ss_cold 9.40 against 9.20% at code 0 (+2%) and 9.78 against 9.85% at
+       code 15 (-1%); ss_hot 8.52 against 8.40% at code 0 (+1%) and 8.84 against 8.88% at code 15
+       (-0%); ff_cold 8.33 against 8.58% at code 0 (-3%) and 8.55 against 8.53% at code 15 (+0%);
+       ff_hot 7.26 against 7.21% at code 0 (+1%) and 7.44 against 7.41% at code 15 (+0%). They agree
        within 10% except at code 0 at tt, where the band bench reads code 0 first after its enable
        kick while the bias still settles (its code 0 at 0.9 V reads 0.45% above a run read at 24 ns,
        scratch run at tt)
+   * - 24
+     - I/Q error -2.45 degrees in mismatch sample 9: the drawn ring lines let N lag P by 5.6 ps
+     - major
+     - Ring lines in an order that mirrors P and N
+     - Row ``iq_error_16``, bench ``quad`` over 16 samples at tt
+     - Worst 1.77 degrees (sample 9)
 
 CPU time of the sign-off run
 ----------------------------
 
 The whole CI run of this revision on a clean clone (``bash .ci/run`` with an empty HOME, the
-machine's 8 cores under the run's own load) took 16,676 s of user and 112 s of system CPU time,
-278 CPU-minutes, and 46 minutes on the wall, against a budget of 160 CPU-minutes. ``signoff run
-signoff/lo_core.toml`` took 720 s of it and ``signoff run signoff/ringlo.toml`` 15,813 s, of which
-the three planted faults took 572 s on the wall. The band bench is most of it: 13 runs (five
+machine's 8 cores under the run's own load) took 25,110 s of user and 173 s of system CPU time,
+421 CPU-minutes, and 68 minutes on the wall, against a budget of 160 CPU-minutes. ``signoff run
+signoff/lo_core.toml`` took 836 s of it and ``signoff run signoff/ringlo.toml`` 24,129 s, of which
+the three planted faults took 876 s on the wall. The band bench is most of it: 13 runs (five
 corners and eight samples), each three kicked runs of 67 to 86 ns on the extracted core, which
-took 492 to 785 CPU-seconds a run in scratch runs on a loaded machine. The budget is not met, and
-it stands in ``signoff/pending``.
+took 11 to 16 minutes a run on the wall under that load. The quad bench now runs 16 samples for
+the row ``iq_error_16``, eight more than before, at 160 to 190 s a sample. The CI run of the previous
+drawing, with eight quad samples, took 16,676 s of user CPU time and 46 minutes on another
+machine of the same kind. The eight added samples account for about 1,400 s of the rise of
+8,434 s; the rest was not traced, and no bench other than quad changed its runs. The budget is
+not met, and it stands in ``signoff/pending``.
 
 The band bench was cut where its figures allowed. Holding each fine-tune point for a whole run
 and stepping the codes while the ring runs replaced 16 kicked runs of 24.5 ns with three of 67 to
@@ -402,11 +416,12 @@ Spread breakdown
 buffer and a divider as load, code 0 at 1.3 V and code 15 at 0.5 V, each from its own enable).
 The kit moves its resistor and capacitor corners together in the sign-off's corners, so the study
 script builds its model header itself from the kit's parameter files, with the sign-off's own
-simulator settings. The first table is this revision, the ring on its sink with the flat bias (run of ``make spread``
-on this revision, extracted core, other blocks schematic). The bench reads each figure 17 to 22 ns
+simulator settings. The first table is the ring on its sink with the flat bias (run of ``make spread`` on the lean
+core's first drawing, before its ring lines took their mirrored order, extracted core, other
+blocks schematic; not run again on this revision). The bench reads each figure 17 to 22 ns
 after its enable edge.
 
-.. list-table:: One factor at a time, this revision (sink and flat bias, extracted core)
+.. list-table:: One factor at a time, sink and flat bias (extracted core of the first drawing)
    :header-rows: 1
 
    * - Factor
@@ -692,7 +707,8 @@ Crossed corners
 ---------------
 
 ``make crossed`` runs each block's shortest benches once at six corners that the specification's
-ranges allow besides the locked ones (``studies/crossed.toml``). The run of this revision, with
+ranges allow besides the locked ones (``studies/crossed.toml``). The run of the lean core's first
+drawing, before its ring lines took their mirrored order (not run again on this revision), with
 the drawn core's extracted netlist, the sink and the flat V2I, gives (node d stands where node X
 stood, and the V2I loop is the sink loop):
 
@@ -922,9 +938,17 @@ magnitude.
      - 1.364
      - 2
      - 0
+   * - This revision, ring lines in an order that mirrors P and N (``make mismatch-quad``)
+     - -0.232
+     - 0.678
+     - -1.769
+     - 9
+     - 0
 
-The last two lines are ``make mismatch`` on the previous revision's extracted core, before and
-after the V2I follower's load was changed (case 19).
+The fourth and fifth lines are ``make mismatch`` on the previous revision's extracted core, before
+and after the V2I follower's load was changed (case 19). The last line is ``make mismatch-quad
+JOBS=8`` on this revision's extracted core (9,058 s of user CPU time on 8 cores); the worst is
+sample 9.
 
 The band part of the same target, ``band`` over 20 samples at tt, gives:
 
@@ -948,18 +972,24 @@ On the previous revision the worst step was 22 MHz against 0, and the worst over
 span against 15%. The row ``iq_error`` was met in every sample, and the 50 samples gave a sigma
 of 0.55 degrees and a worst of 1.36 degrees, with two samples above 1 degree.
 
-``make mismatch`` was not run on this revision, the lean core on its sink with the flat bias. Its
-band part runs 20 band benches on the extracted core, about 10 CPU-minutes each, and it did not
-fit beside the sign-off run. The only mismatch figures of this revision are therefore the eight
-samples of the sign-off run at tt. They give ``iq_signed_deg`` from -1.80 to -0.06 degrees, a mean
-of -0.97 and a sigma of 0.74 degrees, so ``iq_error`` is met in every sample with 0.2 degrees to
-spare and the stretch row is missed in five of eight. The mean has moved from near 0 to -0.97
-degrees: the buffer copies that loaded stages 1 and 2 are gone, and the extracted core's P and N
-lines differ slightly in their wiring, so CK's duty is no longer trimmed to 50%. The
-band samples of the same run give a smallest step of 34.8 to 37.9 MHz and a smallest overlap of
-23.3 to 30.7% of a fine span, so ``monotonic`` and ``overlap`` hold in every sample. The overlap
-is smaller than on the previous revision (54% at worst over 20 samples), because the fine span is
-now about 8% against a code step near 5.6% at tt.
+On this revision ``make mismatch-quad`` was run (last line of the I/Q table above); the band part
+of ``make mismatch`` was not, because its 20 band benches on the extracted core take about 10
+CPU-minutes each and did not fit beside the sign-off run. Over the 50 samples the I/Q error
+reaches from -1.77 to 0.90 degrees, mean -0.23 and sigma 0.68 degrees, so ``iq_error`` holds in
+every sample with 0.23 degrees to spare and the stretch row is missed in nine. The 16 samples of
+the sign-off run, the first 16 of the same 50, give a mean of -0.31 and a sigma of 0.72 degrees,
+with the worst, -1.77 degrees, in sample 9 (row ``iq_error_16``); the first eight, which the locked
+rows read, give -1.10 to 0.56 degrees. The ring lines run in an order that mirrors P and N, so
+with no mismatch N lags P by 0.6 ps and the I/Q error reads -0.09 degrees (scratch run, extracted
+core). The earlier order gave 5.6 ps and -0.87 degrees, and sample 9 at -2.45 degrees (design
+failures). Under mismatch the ring's own P to N lag has a sigma of 3.4 ps over the 16 samples,
+which the buffer passes on at about half, and a fit of the I/Q error against it over the 16
+samples of the earlier drawing gives 0.13 degrees a picosecond, about 0.44 degrees of the I/Q
+sigma (scratch runs that also saved the buffer's and the divider's nodes). The rest was not split
+by block on this revision. The band samples of the sign-off run give a smallest step of 34.9 to 37.6 MHz
+and a smallest overlap of 23.1 to 30.2% of a fine span, so ``monotonic`` and ``overlap`` hold in
+every sample. The overlap is smaller than on the previous revision (54% at worst over 20
+samples), because the fine span is now about 8% against a code step near 5.6% at tt.
 
 On the previous revision the aim of a 0.4 degree sigma was not reached either. The ring core was
 then the largest share in the split above (0.26 degrees), ahead of the buffer's input inverters

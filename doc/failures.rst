@@ -586,14 +586,15 @@ Planted buffer fault no longer caught on the extracted core
 -----------------------------------------------------------
 
 The planted fault ``model_buffer_bias`` draws the buffer's self-bias resistors at a tenth of their
-length, which loads the ring's last stage through about 3 kOhm. In the sign-off run of this
-revision it moved the model against the transistors to 2.47% at tt, 2.57% at ss_cold and 2.64% at
-ss_hot, and 1.5% at the fast corners, under the 3% of ``model_agreement``, so the sign-off found
+length, which loads the ring's last stage through about 3 kOhm. In the sign-off run of the lean
+core's first drawing it moved the model against the transistors to 2.47% at tt, 2.57% at ss_cold
+and 2.64% at ss_hot, and 1.5% at the fast corners, under the 3% of ``model_agreement``, so the sign-off found
 no row that went from met to missed. The wider ring of the final drawing drives that load with
 more current than the schematic ring did, on which the same fault gave 4.8% at tt. Resistors at a
 thirtieth of their length gave 2.4% at tt, and at ss_hot the ring started too late for the model
-bench's window (scratch runs). The fault stays in the configuration and stands in the pending
-list as a miss.
+bench's window (scratch runs). With the ring lines in their mirrored order the sign-off run gives
+2.03% at tt, 2.00% at ss_cold, 2.24% at ss_hot, 1.02% at ff_cold and 1.05% at ff_hot, still
+under 3%. The fault stays in the configuration and stands in the pending list as a miss.
 
 I/Q error from the order of the drawn ring lines
 ------------------------------------------------

@@ -243,7 +243,7 @@ run, and drops the conductance that comes with it. The planted fault ``model_buf
 the buffer's self-bias resistors at a tenth of their length, which loads the third stage through
 about 3 kOhm. On the schematic it put the model 4.8% high at code 7 at tt, past the 3% of
 ``model_agreement``. On the extracted core of this revision's sign-off run it moves the model by
-2.5 to 2.6% at tt, ss_cold and ss_hot and 1.5% at the fast corners, so the fault is not caught
+2.0 to 2.2% at tt, ss_cold and ss_hot and 1.0% at the fast corners, so the fault is not caught
 and stands in the pending list. The stage ring's feet are held by ideal sources, whereas the core's foot
 carries the sink, its decoupling and the ripple of six edges a period, and the ring runs only at
 codes 0, 7 and 15, so codes between them follow the bend through code 7.

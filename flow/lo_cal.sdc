@@ -11,11 +11,11 @@ if {[info exists cal_corner]} {
 
 # Highest VCO in GHz at code 0 and 1.3 V, from the band bench's f0_hi_ghz
 # The values were typed in from runs of the band bench on the extracted core
-# of this revision (signoff sim signoff/ringlo.toml band, one corner a run):
-# ss_hot at 1.975 GHz, above the 1.936 GHz of ss_cold, and ff_hot at 2.941 GHz,
-# above the 2.939 GHz of ff_cold. The ff_hot run still counted three periods a
-# code. The sign-off run of this revision, with two, gives 2.945 GHz there,
-# which the 10% margin covers.
+# before its ring lines were put in their mirrored order (signoff sim
+# signoff/ringlo.toml band, one corner a run): ss_hot at 1.975 GHz, above the
+# 1.936 GHz of ss_cold, and ff_hot at 2.941 GHz, above the 2.939 GHz of ff_cold.
+# The sign-off run of the present drawing gives 1.979 GHz at ss_hot and
+# 2.949 GHz at ff_hot, 0.3% higher, which the 10% margin covers.
 set vco_top_ghz(slow) 1.975
 set vco_top_ghz(fast) 2.941
 

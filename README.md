@@ -36,29 +36,30 @@ by `doc/results.py` from that run.
 <!-- results: made by doc/results.py -->
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Mismatch at tt (worst) | Status |
 |---|---|---|---|---|---|---|---|---|
-| coverage_low | ≤ 1.7 GHz | 1.184 | 0.8567 | 0.8966 | 1.602 | 1.644 |  | met (extracted core) |
-| coverage_high | ≥ 1.9 GHz | 2.37 | 1.936 | 1.975 | 2.939 | 2.945 |  | met (extracted core) |
-| monotonic | ≥ 0 MHz |  |  |  |  |  | 34.84 (8 samples) | met (extracted core) |
-| overlap | ≥ 15 % |  |  |  |  |  | 23.34 (8 samples) | met (extracted core) |
-| kvco_min | ≥ 60 MHz/V | 128.6 | 105.1 | 96.53 | 170.9 | 154 |  | met (extracted core) |
-| kvco_max | ≤ 360 MHz/V | 217.1 | 203.6 | 191.7 | 291.4 | 248.6 |  | met (extracted core) |
-| iq_error | ≤ 2 deg |  |  |  |  |  | 1.801 (8 samples) | met (extracted core) |
-| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 1.801 (8 samples) | missed (extracted core) (stretch) |
+| coverage_low | ≤ 1.7 GHz | 1.185 | 0.8563 | 0.8957 | 1.605 | 1.647 |  | met (extracted core) |
+| coverage_high | ≥ 1.9 GHz | 2.375 | 1.94 | 1.979 | 2.945 | 2.949 |  | met (extracted core) |
+| monotonic | ≥ 0 MHz |  |  |  |  |  | 34.93 (8 samples) | met (extracted core) |
+| overlap | ≥ 15 % |  |  |  |  |  | 23.06 (8 samples) | met (extracted core) |
+| kvco_min | ≥ 60 MHz/V | 129.1 | 105.4 | 99.42 | 171.2 | 137.6 |  | met (extracted core) |
+| kvco_max | ≤ 360 MHz/V | 218.7 | 204.3 | 191.6 | 320.1 | 248 |  | met (extracted core) |
+| iq_error | ≤ 2 deg |  |  |  |  |  | 1.1 (8 samples) | met (extracted core) |
+| iq_error_stretch (stretch) | ≤ 1 deg |  |  |  |  |  | 1.1 (8 samples) | missed (extracted core) (stretch) |
 | function_typical | ≥ 5 | 10 |  |  |  |  |  | met (extracted core) |
-| function | ≥ 5 | 10 | 8 | 9 | 14 | 13 |  | met (extracted core) |
-| startup | ≤ 20 ns | 11.48 | 15.38 | 14.41 | 13.2 | 11.58 |  | met (extracted core) |
-| power | ≤ 12.6 mW | 11.26 |  |  |  |  |  | met (extracted core) |
+| function | ≥ 5 | 10 | 9 | 9 | 14 | 13 |  | met (extracted core) |
+| startup | ≤ 20 ns | 11.47 | 15.37 | 14.4 | 12.86 | 11.57 |  | met (extracted core) |
+| power | ≤ 12.6 mW | 11.25 |  |  |  |  |  | met (extracted core) |
 | v2i_stability | ≥ 45 deg | 88.9 | 95.1 | 86.71 | 91.95 | 87.65 |  | met (schematic) |
-| phase_noise | ≤ -86 dBc/Hz | -88.4 | -90.39 | -89.03 | -87.92 | -86.82 |  | met (model, on the extracted core) |
-| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -88.4 |  |  |  |  |  | missed (model, on the extracted core) (stretch) |
-| model_agreement | ≤ 3 % | 1.598 | 0.275 | 1.396 | 0.71 | 1.152 |  | met (model, on the extracted core) |
+| phase_noise | ≤ -86 dBc/Hz | -88.43 | -90.44 | -89.07 | -87.97 | -86.86 |  | met (model, on the extracted core) |
+| phase_noise_stretch (stretch) | ≤ -90 dBc/Hz | -88.43 |  |  |  |  |  | missed (model, on the extracted core) (stretch) |
+| model_agreement | ≤ 3 % | 0.717 | 1.106 | 0.557 | 0.179 | 0.344 |  | met (model, on the extracted core) |
 | cal_bench | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
 | cal_reset | ≤ 0 | 0 |  |  |  |  |  | met (RTL) |
 | cal_setup_slack | ≥ 0 ns | 0.2041 |  |  |  |  |  | met (routed logic) |
 | cal_hold_slack | ≥ 0 ns | 0.2091 |  |  |  |  |  | met (routed logic) |
 | cal_route | ≤ 0 | 0 |  |  |  |  |  | met (routed logic) |
-| band_step | ≤ 1 % | 0.08067 | 0.1206 | 0.1209 | 0.03528 | 0.2326 |  | met (extracted core) |
-| idle_current | ≤ 10 uA | 0.02166 | 0.0007077 | 0.04734 | 0.007053 | 6.821 |  | met (extracted core) |
+| band_step | ≤ 1 % | 0.0787 | 0.1317 | 0.1215 | 0.03476 | 0.05388 |  | met (extracted core) |
+| iq_error_16 | ≤ 2 deg |  |  |  |  |  | 1.769 (16 samples) | met (extracted core) |
+| idle_current | ≤ 10 uA | 0.02432 | 0.0007078 | 0.04734 | 0.007053 | 6.821 |  | met (extracted core) |
 | v2i_node_x | ≥ 1 V | 1.313 | 1.242 | 1.174 | 1.445 | 1.354 |  | met (schematic) |
 | v2i_tune_saturation | ≥ 0 mV | 102.7 | 56.72 | 112.7 | 87.75 | 147.7 |  | met (schematic) |
 | v2i_fixed_saturation | ≥ 0 mV | 262.2 | 189.7 | 213.3 | 324.5 | 365.5 |  | met (schematic) |
@@ -71,12 +72,15 @@ by `doc/results.py` from that run.
 
 Every row of the specification is met at every corner, with the band plan closed on the
 extracted core: the band that holds 1.80 GHz reaches from 0.86 GHz (ss_cold) or 1.64 GHz (ff_hot)
-up to 1.94 GHz (ss_cold) or 2.95 GHz (ff_hot). The two stretch rows are missed: the I/Q error is
-1.80 degrees in the worst of eight samples, and the phase-noise estimate is -88.4 dBc/Hz at tt.
+up to 1.94 GHz (ss_cold) or 2.95 GHz (ff_hot). The I/Q error stays within 2 degrees in each of
+16 mismatch samples (worst 1.77 degrees, row `iq_error_16`) and in each of 50 samples of `make
+mismatch-quad` (mean -0.23, sigma 0.68 degrees). The two stretch rows are missed: the I/Q error
+is 1.10 degrees in the worst of the stretch row's eight samples, and the phase-noise estimate is
+-88.4 dBc/Hz at tt.
 The verdict is SIGNOFF OPEN: one planted fault, the buffer's self-bias resistors at a tenth of their
-length, moves the model's figure only to 2.6% on the extracted core against the 3% of
+length, moves the model's figure only to 2.2% on the extracted core against the 3% of
 `model_agreement`, so it is no longer caught, and it stands in `signoff/pending` as a listed miss.
-`make mismatch` was not run on this revision. The band curves,
+Of `make mismatch`, only its quad part was run on this revision. The band curves,
 a start-up, the I/Q error of the CI run's samples and the phase-noise estimate are plotted in
 `doc/band.png`, `doc/startup.png`, `doc/iq_error.png` and `doc/phase_noise.png`, and the
 datasheet, which is the user guide, is `doc/datasheet.rst`. The open items, among them the CI's
@@ -99,9 +103,9 @@ One bench at one corner is `make sim BENCH=band CORNER=ss_cold`.
 The mismatch spread at tt is measured outside CI by `make mismatch`. It runs quad over 50
 samples and band over 20, each into its own folder under `MISMATCH_OUT` (default
 `build/mismatch`) with `JOBS` cores (default 3), and prints the mean, sigma and worst of
-`iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. On the extracted core the quad part takes
-about 60 CPU-minutes and the band part about 200, and `make mismatch-quad` or `make mismatch-band`
-runs one of them.
+`iq_signed_deg`, `step_min_mhz` and `overlap_min_pct`. On the extracted core the quad part took
+151 CPU-minutes on 8 cores (`JOBS=8`) and the band part takes about 200, and `make mismatch-quad`
+or `make mismatch-band` runs one of them.
 
 Three more studies run outside CI. `make spread` moves one factor at a time away from typical
 (process, resistor corner, capacitor corner, supply, temperature) and prints the band edges, the
