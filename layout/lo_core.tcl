@@ -803,9 +803,9 @@ for {set k 0} {$k < 3} {incr k} {
 set ring_top [expr {$stage_y + [dict get $stage top]}]
 # The lines sit 2.4 um apart, in an order that reads the same with P and N swapped and read
 # from the top, so that each line and its partner see mirrored neighbours. Every two neighbours
-# are 60 degrees apart in phase, and an empty track keeps P and N apart. An order that was not
-# its own mirror loaded the N lines with 4.7 fF more switched wiring than the P lines, so N lagged
-# P by 5.6 ps at tt, and the divider turned that into an I/Q error of -0.9 degrees.
+# are 60 degrees apart in phase, and an empty track keeps P and N apart. An order that is not its
+# own mirror loads one half with more switched wiring, so that half lags the other and the divider
+# turns the lag into I/Q error, about 0.13 degrees a picosecond.
 set ring_order {N2 P1 N {} P N1 P2}
 set ring_nets [lsearch -all -inline -not -exact $ring_order {}]
 foreach net $ring_order index [lsearch -all $ring_order *] {
