@@ -125,8 +125,8 @@ each corner (the band bench's code 0 at 1.3 V) and works out the FDIV4 period fr
 change only those two figures, and the run named beside them, when the band moves. They are
 1.975 GHz at ss_hot and 2.941 GHz at ff_hot, from runs of the band bench on the extracted core
 before its ring lines took their mirrored order. The sign-off run of this revision gives 1.979 and
-2.949 GHz there, 0.3% higher, which the 10% margin covers. The ring on its sink with the flat bias spreads less over the corners than the
-previous revision's, so the slow corner's FDIV4 rose from 0.423 to 0.543 GHz. The counter's
+2.949 GHz there, 0.3% higher, which the 10% margin covers. The ring on its sink with the flat
+bias spreads less over the corners than the previous revision's, so the slow corner's FDIV4 rose from 0.423 to 0.543 GHz. The counter's
 12-bit incrementer then missed setup by 0.18 ns at the slow corner once ABC had mapped it to a
 ripple of half adders, so the flow keeps Yosys's own adder mapping (``SYNTH_ARGS = -noabc``).
 

@@ -588,8 +588,8 @@ Planted buffer fault no longer caught on the extracted core
 The planted fault ``model_buffer_bias`` draws the buffer's self-bias resistors at a tenth of their
 length, which loads the ring's last stage through about 3 kOhm. In the sign-off run of the lean
 core's first drawing it moved the model against the transistors to 2.47% at tt, 2.57% at ss_cold
-and 2.64% at ss_hot, and 1.5% at the fast corners, under the 3% of ``model_agreement``, so the sign-off found
-no row that went from met to missed. The wider ring of the final drawing drives that load with
+and 2.64% at ss_hot, and 1.5% at the fast corners, under the 3% of ``model_agreement``, so the
+sign-off found no row that went from met to missed. The wider ring of the final drawing drives that load with
 more current than the schematic ring did, on which the same fault gave 4.8% at tt. Resistors at a
 thirtieth of their length gave 2.4% at tt, and at ss_hot the ring started too late for the model
 bench's window (scratch runs). With the ring lines in their mirrored order the sign-off run gives
@@ -621,6 +621,7 @@ Fix: the lines now run N2, P1, N, an empty track, P, N1, P2. The order reads the
 swapped and read from the top, every two neighbours are 60 degrees apart in phase, and the sum of
 switched wiring differs by 0.9 fF between the halves. N lags P by 0.6 ps, and the I/Q error reads
 -0.09 degrees with no mismatch and -0.31 degrees mean, 0.72 degrees sigma and -1.77 degrees worst
-(sample 9) over the same 16 samples (scratch runs). The rest of the spread is mostly the ring's own
-P to N lag under mismatch (3.4 ps sigma, about 0.44 degrees) and the buffer's input inverters.
+(sample 9) over the same 16 samples (scratch runs). Under mismatch the ring's own P to N lag keeps
+a sigma of 3.4 ps, about 0.44 degrees of the I/Q sigma by a fit over the earlier drawing's 16
+samples; the rest of the spread was not split by block.
 The bench row ``iq_error_16`` reads the specification's I/Q row over these 16 samples.
